@@ -1,0 +1,29 @@
+moonrise-osc osc: whole macro at TRIM 32, at least 24 periods after READY
+.include ../spice/moonrise_osc.spice
+.include pins.inc
+.param vdd=1.8 tref=250n tref_delay=37n code=32
+
+* SUPPLY AND ENABLE
+vvdd vdd 0 {vdd}
+ven en_src 0 pwl(0 0 0.3u 0 0.301u {vdd})
+ren en_src en 1k
+
+xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
+
+.control
+save v(clk) v(ready) v(xdut.cmp1) v(xdut.cmp2) v(xdut.xcore.vh) v(xdut.phase_rst_b) v(xdut.xcore.c1) v(xdut.xcore.c2)
+tran 0.1n 10.5u 0 0.4n
+
+* VH AGAINST ITS DC VALUE
+* Before phase_rst_b is released the references do not switch, so vh sits at its DC value.
+meas tran t_release when v(xdut.phase_rst_b)=0.8 rise=1
+meas tran vh_dc avg v(xdut.xcore.vh) from={t_release-200n} to={t_release-10n}
+meas tran vh_run avg v(xdut.xcore.vh) from=4u to=10.5u
+let vh_shift_mv = 1000*(vh_run - vh_dc)
+print vh_shift_mv
+
+set wr_vecnames
+set wr_singlescale
+wrdata osc.txt v(clk) v(ready) v(xdut.cmp1) v(xdut.cmp2) v(xdut.xcore.c1) v(xdut.xcore.c2)
+.endc
+.end

@@ -1,0 +1,25 @@
+#!/usr/bin/env tclsh
+# temp: trimmed at 27 C, then the same code at -40, 27, 85 and 125 C.
+source [file join [file dirname [info script]] lib.tcl]
+
+set code [trim_step]
+set vdd $::env(SIGNOFF_VDD)
+foreach temp {-40 27 85 125} {
+    set name temp_[string map {- m} $temp]
+    write_deck $name [macro_body $code 8.2u] $temp
+    run_deck $name
+    set f($temp) [clock_mhz $name $vdd]
+    puts [format "f_%s_mhz = %.5f" [string map {- m} $temp] $f($temp)]
+}
+
+# Largest deviation, and first- and second-order terms fitted through -40, 27 and 125 C
+set deviation 0
+foreach temp {-40 85 125} {
+    set deviation [expr {max($deviation, abs($f($temp) / $f(27) - 1))}]
+}
+set low [expr {$f(-40) / $f(27) - 1}]
+set high [expr {$f(125) / $f(27) - 1}]
+set second [expr {($high / 98.0 + $low / 67.0) / 165.0}]
+set first [expr {$high / 98.0 - $second * 98.0}]
+puts [format "dev_pct = %.4f" [expr {100 * $deviation}]]
+puts [format "tc1_ppm = %.2f\ntc2_ppm = %.4f" [expr {1e6 * $first}] [expr {1e6 * $second}]]

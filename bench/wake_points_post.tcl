@@ -1,0 +1,32 @@
+#!/usr/bin/env tclsh
+# Post step of wake_points: wake time from the second EN rise, runts over the whole run.
+set here [file dirname [info script]]
+source [file join $here .. meas clock.tcl]
+source [file join $here pulses.tcl]
+
+set file [file join $::env(SIGNOFF_DIR) wake_points.txt]
+set vdd $::env(SIGNOFF_VDD)
+set rises {}
+foreach edge [clock_edges $file en $vdd] {
+    lassign $edge at rising
+    if {$rising} { lappend rises $at }
+}
+if {[llength $rises] != 2} {
+    puts stderr "error: EN should rise twice in $file, not [llength $rises] times"
+    exit 1
+}
+set t_en [lindex $rises 1]
+set edges [clock_edges $file clk $vdd]
+set period [median_period $edges [expr {$t_en + 2.5e-6}] [expr {$t_en + 3.5e-6}]]
+set pulses [clock_pulses $edges]
+set runts 0
+foreach pulse $pulses {
+    if {[is_runt $pulse $period]} { incr runts }
+}
+set first [first_correct_rise $pulses $period $t_en]
+if {$first eq ""} {
+    puts stderr "error: no correct CLK edge after the second EN rise in $file"
+    exit 1
+}
+puts [format "first_edge_us = %.4f" [expr {($first - $t_en) * 1e6}]]
+puts "runts = $runts"

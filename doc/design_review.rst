@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it and reported sixteen faults, each with its failing case. The plan now
+carries their fixes. A second review of the plan added six cases (R1 to R6). This table keeps
+each case, its severity, the fix or the reason for none, the test or run that covers it, and its
+status in this project. Figures name their run: a bench, a corner and the command that ran it
+(``signoff sim signoff/moonrise.toml BENCH --corner C``, or a ``make`` target that does so).
+
+Severity is *blocks* (a row of the specification cannot be met without the fix) or *margin*
+(the fix restores margin that a budget assumed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 24 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Equal VH steps cannot reach 0.80 of f(32) with every step under 1 %, and the untrimmed
+       code missed code 32.
+     - blocks trim_low, trim_reach, osc_freq_tt
+     - Taps at integer counts of one fine unit, spaced for an equal frequency ratio of 0.9 %
+       per code (spice/gen_ladder.tcl). The designed ratios give 1.330 at code 0 and 0.758 at
+       code 63, with every step between 0.82 and 0.98 %.
+     - The model's 64-code sweep (not built); osc at code 32.
+     - Ladder built; the sweep waits for the model.
+   * - 2
+     - The res_high_po heads move +-12.5 % with the corner, so RC is 1.26 at slow and 0.77 at
+       fast.
+     - margin
+     - The span of #1 covers them.
+     - trim at slow and fast.
+     - RESULT_2
+   * - 3
+     - A pfet_01v8 input pair leaves the comparator's common-mode range below VH at 1.62 V.
+     - blocks supply, cancel, osc_bad
+     - pfet_01v8_lvt pair with its n-well on VDD.
+     - cmp_dc at 1.62 V: tail current over 0.10 to 0.75 V.
+     - RESULT_3
+   * - 4
+     - IL R from a beta multiplier alone rises 1.33 to 1.67 times at fast, 125 C.
+     - blocks supply at fast
+     - CTAT reference in mr_bias; IL takes a mix that holds IL R.
+     - bias at every corner; crossing runs.
+     - RESULT_4
+   * - 5
+     - The comparator's delay follows the slope, so td2 - td1 is 0.41 td1, and halving the bias
+       moves it.
+     - blocks cancel at slow
+     - One budget for the residual's move, td1 at most 6 ns at slow.
+     - cmp_delay at tt and slow; cancel.
+     - RESULT_5
+   * - 6
+     - Four supply terms at 0.15 % add to 0.60 %, and the firing level's move with VDD was
+       missing.
+     - blocks supply
+     - Five signed terms at most 0.4 %, open-loop gain at least 100, tap tree under 3 kOhm.
+     - supply at every corner.
+     - RESULT_6
+   * - 7
+     - Each reference move takes charge from vh, so mean VH sits under its DC value (f about
+       0.9 % high), and a model fed from DC taps is about 1.2 % off.
+     - blocks model_agree, trim_reach
+     - VH' and Vstart terms in the period equation; the model takes mean tap voltages from the
+       oscillating macro.
+     - osc prints mean(vh) minus its value before phase_rst_b is released.
+     - RESULT_7
+   * - 8
+     - Temperature: no mix of the two resistors nulls first order; tc2 alone costs about 1 %
+       at 125 C.
+     - blocks temp
+     - Ic/IL rises with temperature (Ic takes more of the PTAT share).
+     - temp at -40, 27, 85 and 125 C at each corner, with fitted terms.
+     - RESULT_8
+   * - 9
+     - The phase control had no reset, so a wake after EN fell in phase two began with a
+       one-pulse half.
+     - blocks wake
+     - phase_rst_b forces side A, phase one, references on VL and both capacitors discharged.
+     - ``make review-wake``: wake after EN falls at eight points of a half period, and from an
+       .op start.
+     - RESULT_9
+   * - 10
+     - After the 0.8 V dip, VH recovers slowly while READY stays high, so short halves reach
+       CLK.
+     - blocks recover_runts
+     - Tap time constants under 0.1 us (0.5 pF on vl and vh), bias_ok resets the sequencer.
+     - ``make review-dip``: the dip at eight points of a half period; recover in CI.
+     - RESULT_10
+   * - 11
+     - A watchdog that samples raw_clk at 4 MHz sees a 4.000 MHz clock as stopped.
+     - blocks wake and recover
+     - raw_clk divided by 4, synchronised into CLKREF, 8 cycles without a change.
+     - ``make review-lock``: CLKREF at raw_clk's own frequency, in the full transient.
+     - RESULT_11
+   * - 12
+     - A count checked at the edge that its own second pulse makes reads 1 in silicon.
+     - blocks wake in silicon
+     - Each side's count is checked at the edge that ends the other side's half.
+     - Sequencer bench with the pulse lead swept, gate-level wake (both not built).
+     - Built in rtl/mr_seq.sv; its benches wait for the logic work.
+   * - 13
+     - The sequencer's leakage share covered only about 16 flops.
+     - margin
+     - Budget re-split: analog 0.6, phase control 0.4, sequencer 0.7 uA.
+     - power at fast.
+     - RESULT_13
+   * - 14
+     - The shutdown order was not given, so a runt on EN falling could not be judged.
+     - margin
+     - gate_en at raw_clk's falling edge, then READY, phase_rst_b and bias_en.
+     - wake ends with EN falling and counts runts.
+     - RESULT_14
+   * - 15
+     - CI time: the supply and temperature benches could not fit their targets.
+     - margin
+     - Supply in one transient with VDD stepped; temp target 12 minutes.
+     - CI prints each check's time.
+     - RESULT_15
+   * - 16
+     - Kind models runs no DRC, LVS or extraction, so a drawn core with errors would pass.
+     - blocks layout rows
+     - Own configuration of kind analog once the core is drawn.
+     - signoff run on that configuration.
+     - Open until the core is drawn (listed in signoff/pending).
+   * - R1
+     - In the dip the sequencer's cells can return in any state, and nothing resets them; the
+       d_cosim model keeps its state, so the recover bench cannot show it.
+     - blocks recover in silicon
+     - por_b input that clears every flop (built); the supply-detect circuit that drives it,
+       and random states loaded during the dip (not built).
+     - recover and seq benches with random states.
+     - Not built yet (listed as supply-detect).
+   * - R2
+     - The binding rows can all pass on the schematic core, although they bind on the
+       extracted one.
+     - blocks the binding rows
+     - Run every macro-level binding row with the extracted mr_core once it is drawn.
+     - The configuration of the drawn core.
+     - Not built yet (listed as extracted-rows).
+   * - R3
+     - The comparator bias could not be halved in an extracted core, because the tails shared
+       vbp_c and the tail width was a parameter of the drawn block.
+     - blocks cancel on the extracted core
+     - The tails have their own line vbp_t from mr_bias, and cmp_scale halves it inside the
+       bias block, which stays schematic.
+     - cancel; bias prints tail_half (0.503 at tt).
+     - Fixed.
+   * - R4
+     - An asynchronous reset could cut a CLK pulse into a runt.
+     - blocks recover_runts
+     - CLK is gated by sky130_fd_sc_hd__dlclkp in mr_phase, which holds its enable while
+       raw_clk is high.
+     - recover, wake; a sweep of the time-out's phase (not built).
+     - Fixed in the circuit; the sweep is listed as timeout-phase-sweep.
+   * - R5
+     - With f(32) at 4.00 MHz the trim range has about 1.2 % to spare at fast, so a mismatched
+       part cannot reach 4 MHz.
+     - blocks trim_reach_mc
+     - C sized for f(32) near 3.92 MHz at typical.
+     - osc at tt, slow and fast.
+     - RESULT_R5
+   * - R6
+     - CLKREF was described as the watchdog's time base only, yet the wake-up and shutdown
+       need it.
+     - blocks wake for a user who stops CLKREF
+     - The README's pin table says that CLKREF must run whenever VDD is present.
+     - Documentation.
+     - Fixed in the README; the plan's pin table is the steering side's.
+
+Findings of this project
+------------------------
+
+FINDINGS_OWN

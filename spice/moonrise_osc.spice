@@ -1,0 +1,56 @@
+* moonrise_osc: the macro, with its pin buffers, bias, core, phase control and sequencer
+.include mr_core.spice
+.include mr_seq_hook.spice
+.subckt moonrise_osc VDD VSS EN CLKREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK READY cmp_scale=1
+
+* PIN BUFFERS
+* SPICE node names ignore case, so no inner net may share a pin's name.
+xben EN VSS VSS VDD VDD en_i sky130_fd_sc_hd__buf_1
+xbref CLKREF VSS VSS VDD VDD clkref_i sky130_fd_sc_hd__buf_1
+xbt5 TRIM5 VSS VSS VDD VDD trim_i5 sky130_fd_sc_hd__buf_1
+xbt4 TRIM4 VSS VSS VDD VDD trim_i4 sky130_fd_sc_hd__buf_1
+xbt3 TRIM3 VSS VSS VDD VDD trim_i3 sky130_fd_sc_hd__buf_1
+xbt2 TRIM2 VSS VSS VDD VDD trim_i2 sky130_fd_sc_hd__buf_1
+xbt1 TRIM1 VSS VSS VDD VDD trim_i1 sky130_fd_sc_hd__buf_1
+xbt0 TRIM0 VSS VSS VDD VDD trim_i0 sky130_fd_sc_hd__buf_1
+xit5 TRIM5 VSS VSS VDD VDD trim_ib5 sky130_fd_sc_hd__inv_1
+xit4 TRIM4 VSS VSS VDD VDD trim_ib4 sky130_fd_sc_hd__inv_1
+xit3 TRIM3 VSS VSS VDD VDD trim_ib3 sky130_fd_sc_hd__inv_1
+xit2 TRIM2 VSS VSS VDD VDD trim_ib2 sky130_fd_sc_hd__inv_1
+xit1 TRIM1 VSS VSS VDD VDD trim_ib1 sky130_fd_sc_hd__inv_1
+xit0 TRIM0 VSS VSS VDD VDD trim_ib0 sky130_fd_sc_hd__inv_1
+
+* BIAS
+xbias VDD VSS bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias cmp_scale={cmp_scale}
+
+* CORE
+xcore VDD VSS vbp_l vbp_c vbpc vbp_t trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
++ dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h cmp1 cmp2 mr_core
+
+* PHASE CONTROL
+xphase VDD VSS cmp1 cmp2 phase_rst_b gate_en seq_ready raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h mr_phase
+
+* SEQUENCER
+* The supply-detect reset is not built yet, so por_b is tied high.
+xtie VSS VSS VDD VDD por_b tie_lo sky130_fd_sc_hd__conb_1
+xseq VDD VSS en_i clkref_i cmp1 cmp2 raw_clk bias_ok por_b bias_en phase_rst_b gate_en seq_ready mr_seq_hook
+
+* WIRE ESTIMATES
+* Bias lines run about 150 um to the core, logic nets about 50 um.
+cw_vbpl vbp_l VSS 20f
+cw_vbpc vbp_c VSS 20f
+cw_vbpcc vbpc VSS 20f
+cw_vbpt vbp_t VSS 20f
+cw_raw raw_clk VSS 10f
+cw_dis1 dis1 VSS 5f
+cw_dis2 dis2 VSS 5f
+cw_sa1 sa1 VSS 5f
+cw_sa2 sa2 VSS 5f
+cw_sb1 sb1 VSS 5f
+cw_sb2 sb2 VSS 5f
+cw_sbd sbd VSS 5f
+cw_r1l r1l VSS 5f
+cw_r1h r1h VSS 5f
+cw_r2l r2l VSS 5f
+cw_r2h r2h VSS 5f
+.ends moonrise_osc

@@ -1,0 +1,41 @@
+# Clock measurement cases
+
+These files are the inputs of `tests/test_meas.tcl`, which checks `meas/clock.tcl`. Every file here except this note and `gen_cases.tcl` is written by that generator. We rerun it from the project root after changing a case:
+
+```
+tclsh tests/cases/gen_cases.tcl
+```
+
+A rerun gives the same bytes, because the uneven time steps come from a fixed-seed sequence. The files are in the text layout of ngspice `wrdata` with `wr_vecnames` and `wr_singlescale`. The format has no comment lines, so the cases are described here and in the generator.
+
+## How the waves are built
+
+Each signal is piecewise linear, and its supply (1.8 V unless stated) scales it. All times sit on a 10 ps grid, and both ends of every ramp are samples. Each crossing of half the supply therefore lies on a straight segment between two samples, at the time the case sets, and the expected figures follow from those times alone. The remaining samples fall at uneven steps of a few nanoseconds. CLK rises in 6 ns and falls in 4 ns unless stated, and the comparator pulses are 8 ns wide with 1 ns edges.
+
+Every clock file starts and ends inside a pulse that is shorter than any whole pulse. A measurement that counts partial pulses at the file or window edges will report a wrong minimum.
+
+## Files
+
+| File | Content | Expected |
+|------|---------|----------|
+| `square.txt` | CLK, 250 ns period, 105 ns high, rises at 187.3 + 250 k ns (k = 0 .. 30), in the exact `%.8e` layout of ngspice | 30 periods, 4 MHz, 42 % duty, high 105 ns, low 145 ns |
+| `square_inverted.txt` | the same wave inverted | 31 periods, 58 % duty, high 145 ns, low 105 ns |
+| `halves_clean.txt` | CLK at 250 ns and 50 %, with cmp1 pulsing twice in every low half and cmp2 twice in every high half | 22 periods, 45 good halves, 0 bad |
+| `halves_missing.txt` | as clean, with the second cmp1 pulse of one low half left out | 44 good, 1 bad |
+| `halves_extra.txt` | as clean, plus cmp1 in a high half, cmp2 in a low half and a third cmp1 pulse in a low half | 42 good, 3 bad |
+| `halves_runt_swing.txt` | as clean, with one high half peaking at 1.35 V | 1 runt, 44 good, 1 bad |
+| `halves_runt_short.txt` | as clean, with a 10 ns high glitch that splits a low half into 70, 10 and 45 ns | 23 periods, 3 runts, 44 good, 3 bad |
+| `worst_early.txt` | 25 periods with unequal high widths, the shortest high (101.5 ns) and shortest low (128.5 ns) near the start, one weak high (1.35 V) and one weak low (0.45 V) | 44.048 % duty, 2 runts |
+| `worst_late.txt` | the same widths in another order, with the extremes and the weak pulses near the end | as `worst_early.txt` |
+| `vdd_steps.txt` | CLK with 110 ns high, 40 ns rise and 10 ns fall, swinging on a `v(vdd)` column that steps from 1.8 V to 1.5, 2.0 and 1.7 V | with `--vdd v(vdd)`, 44 % duty, high 110 ns, no runts |
+| `garble_base.txt` | a clean CLK of 22 periods at 50 % | 22 periods |
+| `garbled_text.txt` | the base with `1.8O` in one field | error |
+| `garbled_nan.txt` | the base with `nan` in one field | error |
+| `garbled_inf.txt` | the base with `inf` in one field | error |
+| `garbled_extra_field.txt` | the base with a third field on one row | error |
+| `garbled_truncated.txt` | the base with its last row cut to one field | error |
+| `no_header.txt` | the base without its header line | error |
+| `one_row.txt` | header and a single row | error |
+| `empty.txt` | no bytes | error |
+
+The runner also builds its window, option and missing-file cases from these files, so they need no files of their own.
