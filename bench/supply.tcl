@@ -4,13 +4,14 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set code [trim_step]
 
-# Each level holds 5.6 us, 21 periods after a 0.5 us settling time; steps take 100 ns.
-set source "vvdd vdd 0 pwl(0 1.8 8.2u 1.8 8.3u 1.62 13.9u 1.62 14.0u 1.98 19.6u 1.98)"
-write_deck supply [macro_body $code 19.6u $source]
+# Each level holds 5.8 us, a 0.5 us settling time and a 5.3 us window of 21 periods; steps
+# take 100 ns.
+set source "vvdd vdd 0 pwl(0 1.8 8.4u 1.8 8.5u 1.62 14.3u 1.62 14.4u 1.98 20.2u 1.98)"
+write_deck supply [macro_body $code 20.2u $source]
 run_deck supply
-set f180 [clock_mhz supply 1.8 "" 8.2u]
+set f180 [clock_mhz supply 1.8 "" 8.4u]
 set file [file join $::env(SIGNOFF_DIR) supply.txt]
-foreach {name vdd from to} {f162 1.62 8.8u 13.9u f198 1.98 14.5u 19.6u} {
+foreach {name vdd from to} {f162 1.62 9.0u 14.3u f198 1.98 14.9u 20.2u} {
     if {[catch {::clockmeas::measure $file --signal clk --vdd $vdd --from $from --to $to --min-cycles 20} figures]} {
         fail "supply at $vdd V: $figures"
     }

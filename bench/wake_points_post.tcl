@@ -17,7 +17,8 @@ if {[llength $rises] != 2} {
 }
 set t_en [lindex $rises 1]
 set edges [clock_edges $file clk $vdd]
-set period [median_period $edges [expr {$t_en + 2.5e-6}] [expr {$t_en + 3.5e-6}]]
+# The period comes from the first run, between READY (about 2.6 us) and EN falling at 4 us.
+set period [median_period $edges 2.9e-6 4.0e-6]
 set pulses [clock_pulses $edges]
 set runts 0
 foreach pulse $pulses {

@@ -36,33 +36,33 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - margin
      - The span of #1 covers them.
      - trim at slow and fast.
-     - RESULT_2
+     - Covered with less spare than planned: osc gave f(32) of 3.031 MHz at slow (0.772 of tt) and 5.226 MHz at fast (1.330); see R5.
    * - 3
      - A pfet_01v8 input pair leaves the comparator's common-mode range below VH at 1.62 V.
      - blocks supply, cancel, osc_bad
      - pfet_01v8_lvt pair with its n-well on VDD.
      - cmp_dc at 1.62 V: tail current over 0.10 to 0.75 V.
-     - RESULT_3
+     - Met at tt: cmp_dc at 1.62 V holds the tail current within 2.4 % from 0.10 to 0.75 V. Open at slow (the current falls 27 % near 0.745 V, tail VSD 66 mV) and at fast (the output stage stays undecided near 0.10 V and the supply current rises up to 3 times); listed as cmp-cm-range.
    * - 4
      - IL R from a beta multiplier alone rises 1.33 to 1.67 times at fast, 125 C.
      - blocks supply at fast
      - CTAT reference in mr_bias; IL takes a mix that holds IL R.
      - bias at every corner; crossing runs.
-     - RESULT_4
+     - Met in the bias bench: IL R on a 100 kOhm res_high_po is 0.501, 0.510 and 0.510 V at tt, slow and fast, and 0.497 to 0.517 V from -40 to 125 C at tt. The crossing runs are not done yet.
    * - 5
      - The comparator's delay follows the slope, so td2 - td1 is 0.41 td1, and halving the bias
        moves it.
      - blocks cancel at slow
      - One budget for the residual's move, td1 at most 6 ns at slow.
      - cmp_delay at tt and slow; cancel.
-     - RESULT_5
+     - cmp_delay at tt: td1 6.18 ns and td2 7.70 ns at full bias, 8.71 and 10.90 ns at half bias, so td2 - td1 moves 0.66 ns. At slow: td1 5.90 ns (limit 6), td2 7.53 ns, half bias 8.41 and 10.69 ns, a move of 0.64 ns. The planned estimate 0.41 (td1 half - td1 full) gives 1.03 ns, 0.03 ns over its 1.0 ns budget, but the measured move is 0.64 ns. cancel at tt: 0.43 % (limit 1). Slow: see the CI run.
    * - 6
      - Four supply terms at 0.15 % add to 0.60 %, and the firing level's move with VDD was
        missing.
      - blocks supply
      - Five signed terms at most 0.4 %, open-loop gain at least 100, tap tree under 3 kOhm.
      - supply at every corner.
-     - RESULT_6
+     - supply: 0.32 % at tt and 0.46 % at slow, met; 0.74 % at fast, missed (listed in signoff/pending).
    * - 7
      - Each reference move takes charge from vh, so mean VH sits under its DC value (f about
        0.9 % high), and a model fed from DC taps is about 1.2 % off.
@@ -70,14 +70,14 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - VH' and Vstart terms in the period equation; the model takes mean tap voltages from the
        oscillating macro.
      - osc prints mean(vh) minus its value before phase_rst_b is released.
-     - RESULT_7
+     - osc: mean VH is 6.0 mV under its value before release at tt, as predicted (f about 1.2 % above a model fed with DC taps). At fast it is 9.5 mV under. At slow it is 18.6 mV above, which the plan did not foresee; listed as vh-shift-slow. The model must take mean tap voltages from the oscillating macro, as planned.
    * - 8
      - Temperature: no mix of the two resistors nulls first order; tc2 alone costs about 1 %
        at 125 C.
      - blocks temp
      - Ic/IL rises with temperature (Ic takes more of the PTAT share).
      - temp at -40, 27, 85 and 125 C at each corner, with fitted terms.
-     - RESULT_8
+     - temp at tt: 0.98 % (limit 2, stretch 1), first-order term +119 ppm/K, second order -0.39 ppm/K2. At slow: 1.75 %, +225 ppm/K and -0.47 ppm/K2, so the row is met and the stretch row missed. Fast: see the CI run.
    * - 9
      - The phase control had no reset, so a wake after EN fell in phase two began with a
        one-pulse half.
@@ -85,20 +85,20 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - phase_rst_b forces side A, phase one, references on VL and both capacitors discharged.
      - ``make review-wake``: wake after EN falls at eight points of a half period, and from an
        .op start.
-     - RESULT_9
+     - ``make review-wake`` at tt (transmission-gate tree): with EN falling at each of the eight points the second wake took 2.173 us, with no runt over the whole run. wake_op at tt: 2.17 us from the operating point, no runt.
    * - 10
      - After the 0.8 V dip, VH recovers slowly while READY stays high, so short halves reach
        CLK.
      - blocks recover_runts
      - Tap time constants under 0.1 us (0.5 pF on vl and vh), bias_ok resets the sequencer.
      - ``make review-dip``: the dip at eight points of a half period; recover in CI.
-     - RESULT_10
+     - recover (signoff sim): 2.03, 2.22 and 1.87 us at tt, slow and fast, no runt. ``make review-dip``: RESULT_DIP
    * - 11
      - A watchdog that samples raw_clk at 4 MHz sees a 4.000 MHz clock as stopped.
      - blocks wake and recover
      - raw_clk divided by 4, synchronised into CLKREF, 8 cycles without a change.
      - ``make review-lock``: CLKREF at raw_clk's own frequency, in the full transient.
-     - RESULT_11
+     - ``make review-lock`` at tt with CLKREF at 254.5 ns, the clock's own period: RESULT_LOCK
    * - 12
      - A count checked at the edge that its own second pulse makes reads 1 in silicon.
      - blocks wake in silicon
@@ -110,19 +110,19 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - margin
      - Budget re-split: analog 0.6, phase control 0.4, sequencer 0.7 uA.
      - power at fast.
-     - RESULT_13
+     - power at fast: 1.28 uA (0.42 analog from a settled transient, 0.86 sequencer leakage from the ff 100 C Liberty), met. Note the own finding P4 on CLKREF clocking in power-down.
    * - 14
      - The shutdown order was not given, so a runt on EN falling could not be judged.
      - margin
      - gate_en at raw_clk's falling edge, then READY, phase_rst_b and bias_en.
      - wake ends with EN falling and counts runts.
-     - RESULT_14
+     - wake at tt, slow and fast ends with EN falling at 6 us; no runt in any (wake_runts 0).
    * - 15
      - CI time: the supply and temperature benches could not fit their targets.
      - margin
      - Supply in one transient with VDD stepped; temp target 12 minutes.
      - CI prints each check's time.
-     - RESULT_15
+     - RESULT_CI
    * - 16
      - Kind models runs no DRC, LVS or extraction, so a drawn core with errors would pass.
      - blocks layout rows
@@ -165,7 +165,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks trim_reach_mc
      - C sized for f(32) near 3.92 MHz at typical.
      - osc at tt, slow and fast.
-     - RESULT_R5
+     - Open: osc gave f(32) = 3.929 MHz at tt, 3.031 MHz at slow and 5.226 MHz at fast. The corners spread wider than the plan assumed (0.79 and 1.30), so by the designed ratios codes 0 and 63 leave only 0.8 and 0.9 % instead of 3 %. Listed as trim-span.
    * - R6
      - CLKREF was described as the watchdog's time base only, yet the wake-up and shutdown
        need it.
@@ -177,4 +177,58 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
 Findings of this project
 ------------------------
 
-FINDINGS_OWN
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - READY never rose: inner nets named ready and trim5 to trim0 shared the pins' names, and
+       SPICE node names ignore case.
+     - blocks every row
+     - Inner nets renamed (doc/notes/pin-name-case.md).
+     - osc at tt.
+     - Fixed.
+   * - P2
+     - The bias bench passed a bias that never started, because it measured settling to the
+       final value of a block stuck at zero.
+     - blocks bias_start
+     - A final IL under a quarter of its design value counts as never started. The planted
+       fault startup_enable_polarity now fails bias_start.
+     - bias; the faults check.
+     - Fixed.
+   * - P3
+     - The power-down window opened before the shutdown had ended (11.5 uA at tt).
+     - blocks idd_pd
+     - Window 4.2 us after EN falls.
+     - power at tt and fast.
+     - Fixed.
+   * - P4
+     - In power-down CLKREF still clocks about 25 sequencer flops: about 2.1 uA at tt and 3.4 uA
+       at fast from the Liberty. The idd_pd row counts leakage only, as the specification
+       defines it, so it does not see this current.
+     - margin for the user
+     - Gate CLKREF off everything but the EN synchroniser in power-down (not built).
+     - OpenSTA power of the sequencer in power-down.
+     - Open, listed as seq-clock-gate.
+   * - P5
+     - The trim step by the ladder's designed ratios misses at slow: f(32) = 3.056 MHz at 27 C
+       picked code 2, which ran at 4.090 MHz (temp bench, slow, 27 C), 2.4 % above the
+       prediction, while at tt code 30 ran at 4.000 MHz.
+     - blocks trim_reach until the model exists
+     - The model, with the residual terms of the period equation from this corner's benches.
+     - trim, temp and supply at slow.
+     - Open until the model is built (trim rows in signoff/pending).
+   * - P6
+     - CI time: the trimmed benches run two or more whole-macro transients of about 10 us each,
+       and the trim row takes 18 of them (5 samples at 3 corners).
+     - margin
+     - The tap tree is nfet pass gates, because its pfets never conduct below 0.8 V; this
+       removed 126 of about 700 transistors from every run.
+     - CI time.
+     - RESULT_CI

@@ -64,7 +64,8 @@ for {set code 0} {$code < 64} {incr code} {
 }
 puts ""
 puts "* TRIM TREE"
-puts "* Transmission gates, bit 0 at the leaves; they carry no DC current."
+puts "* nfet pass gates, bit 0 at the leaves; they carry no DC current. The taps lie under 0.8 V,"
+puts "* where the pfet half of a transmission gate stays off at every corner, so it is left out."
 puts "* nfet W=2 keeps the six in series under 3 kOhm at fast, 125 C, 1.62 V."
 set level_nodes {}
 for {set code 0} {$code < 64} {incr code} { lappend level_nodes "f[lindex $taps $code]" }
@@ -75,9 +76,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
         set low [lindex $level_nodes [expr {2 * $j}]]
         set high [lindex $level_nodes [expr {2 * $j + 1}]]
         puts "xn${bit}_${j}a $low trim_b$bit $out VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-        puts "xp${bit}_${j}a $low trim$bit $out VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
         puts "xn${bit}_${j}b $high trim$bit $out VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-        puts "xp${bit}_${j}b $high trim_b$bit $out VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
         lappend next_nodes $out
     }
     set level_nodes $next_nodes
