@@ -72,3 +72,22 @@ proc first_correct_rise {pulses period after} {
     }
     return ""
 }
+
+# Runts among the whole pulses that end after a time.
+proc count_runts {pulses period after} {
+    set runts 0
+    foreach pulse $pulses {
+        if {[lindex $pulse 1] > $after && [is_runt $pulse $period]} { incr runts }
+    }
+    return $runts
+}
+
+# The first correct rising edge after a time, or an error naming the event it should follow.
+proc require_first_rise {pulses period after event file} {
+    set first [first_correct_rise $pulses $period $after]
+    if {$first eq ""} {
+        puts stderr "error: no correct CLK edge after $event in $file"
+        exit 1
+    }
+    return $first
+}

@@ -31,15 +31,8 @@ set edges [clock_edges $file clk $vdd]
 set period [median_period $edges [expr {[lindex $times end] - 2e-6}] [lindex $times end]]
 set pulses [clock_pulses $edges]
 
-set runts 0
-foreach pulse $pulses {
-    if {[lindex $pulse 1] > $t_back && [is_runt $pulse $period]} { incr runts }
-}
-set first [first_correct_rise $pulses $period $t_back]
-if {$first eq ""} {
-    puts stderr "error: no correct CLK edge after VDD returns in $file"
-    exit 1
-}
+set runts [count_runts $pulses $period $t_back]
+set first [require_first_rise $pulses $period $t_back "VDD returns" $file]
 puts [format "edge_us = %.4f" [expr {($first - $t_back) * 1e6}]]
 puts "runts = $runts"
 puts [format "period_ns = %.3f" [expr {$period * 1e9}]]

@@ -9,14 +9,7 @@ set vdd $::env(SIGNOFF_VDD)
 set edges [clock_edges $file clk $vdd]
 set period [median_period $edges 4e-6 7e-6]
 set pulses [clock_pulses $edges]
-set runts 0
-foreach pulse $pulses {
-    if {[is_runt $pulse $period]} { incr runts }
-}
-set first [first_correct_rise $pulses $period 0]
-if {$first eq ""} {
-    puts stderr "error: no correct CLK edge in $file"
-    exit 1
-}
+set runts [count_runts $pulses $period 0]
+set first [require_first_rise $pulses $period 0 "time zero" $file]
 puts [format "first_edge_us = %.4f" [expr {$first * 1e6}]]
 puts "runts = $runts"

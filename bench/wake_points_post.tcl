@@ -20,14 +20,7 @@ set edges [clock_edges $file clk $vdd]
 # The period comes from the first run, between READY (about 2.6 us) and EN falling at 4 us.
 set period [median_period $edges 2.9e-6 4.0e-6]
 set pulses [clock_pulses $edges]
-set runts 0
-foreach pulse $pulses {
-    if {[is_runt $pulse $period]} { incr runts }
-}
-set first [first_correct_rise $pulses $period $t_en]
-if {$first eq ""} {
-    puts stderr "error: no correct CLK edge after the second EN rise in $file"
-    exit 1
-}
+set runts [count_runts $pulses $period 0]
+set first [require_first_rise $pulses $period $t_en "the second EN rise" $file]
 puts [format "first_edge_us = %.4f" [expr {($first - $t_en) * 1e6}]]
 puts "runts = $runts"

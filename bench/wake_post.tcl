@@ -30,20 +30,12 @@ set pulses [clock_pulses $edges]
 # RUNTS
 # Every CLK rise before READY counts, and every whole pulse after EN rises that is short or
 # misses full swing, up to the end of the run (so the shutdown is judged too).
-set runts 0
+set runts [count_runts $pulses $period $t_en]
 foreach edge $edges {
     lassign $edge at rising
     if {$rising && $at > $t_en && $at < $t_ready} { incr runts }
 }
-foreach pulse $pulses {
-    if {[lindex $pulse 0] > $t_en && [is_runt $pulse $period]} { incr runts }
-}
-
-set first [first_correct_rise $pulses $period $t_en]
-if {$first eq ""} {
-    puts stderr "error: no correct CLK edge after EN rises in $file"
-    exit 1
-}
+set first [require_first_rise $pulses $period $t_en "EN rises" $file]
 puts [format "first_edge_us = %.4f" [expr {($first - $t_en) * 1e6}]]
 puts "runts = $runts"
 puts [format "ready_us = %.4f" [expr {($t_ready - $t_en) * 1e6}]]
