@@ -55,7 +55,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks cancel at slow
      - One budget for the residual's move, td1 at most 6 ns at slow.
      - cmp_delay at tt and slow; cancel.
-     - cmp_delay at tt: td1 6.18 ns and td2 7.70 ns at full bias, 8.71 and 10.90 ns at half bias, so td2 - td1 moves 0.66 ns. At slow: td1 5.90 ns (limit 6), td2 7.53 ns, half bias 8.41 and 10.69 ns, a move of 0.64 ns. The planned estimate 0.41 (td1 half - td1 full) gives 1.03 ns, 0.03 ns over its 1.0 ns budget, but the measured move is 0.64 ns. cancel at tt: 0.43 % (limit 1). Slow: see the CI run.
+     - cmp_delay at tt: td1 6.18 ns and td2 7.70 ns at full bias, 8.71 and 10.90 ns at half bias, so td2 - td1 moves 0.66 ns. At slow: td1 5.90 ns (limit 6), td2 7.53 ns, half bias 8.41 and 10.69 ns, a move of 0.64 ns. The planned estimate 0.41 (td1 half - td1 full) gives 1.03 ns, 0.03 ns over its 1.0 ns budget, but the measured move is 0.64 ns. cancel: 0.43 % at tt and 0.47 % at slow, -40 C, 1.62 V (limit 1).
    * - 6
      - Four supply terms at 0.15 % add to 0.60 %, and the firing level's move with VDD was
        missing.
@@ -92,13 +92,13 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks recover_runts
      - Tap time constants under 0.1 us (0.5 pF on vl and vh), bias_ok resets the sequencer.
      - ``make review-dip``: the dip at eight points of a half period; recover in CI.
-     - recover (signoff sim): 2.03, 2.22 and 1.87 us at tt, slow and fast, no runt. ``make review-dip``: RESULT_DIP
+     - recover (signoff sim): 2.03, 2.22 and 1.87 us at tt, slow and fast, no runt. ``make review-dip`` at tt (transmission-gate tree): with the dip at each of the eight points the first correct edge came 1.97 to 2.20 us after VDD returned, with no runt.
    * - 11
      - A watchdog that samples raw_clk at 4 MHz sees a 4.000 MHz clock as stopped.
      - blocks wake and recover
      - raw_clk divided by 4, synchronised into CLKREF, 8 cycles without a change.
      - ``make review-lock``: CLKREF at raw_clk's own frequency, in the full transient.
-     - ``make review-lock`` at tt with CLKREF at 254.5 ns, the clock's own period: RESULT_LOCK
+     - ``make review-lock`` at tt (transmission-gate tree) with CLKREF at 254.5 ns, the clock's own period: 197 periods (50 us) after READY with 395 clean halves, no bad half, no runt and READY never dropped. One CLKREF phase was run (its first edge 37 ns after time zero); other phases were not swept.
    * - 12
      - A count checked at the edge that its own second pulse makes reads 1 in silicon.
      - blocks wake in silicon
