@@ -137,9 +137,10 @@ proc pick_code {f32 {target 4.0}} {
     return $chosen
 }
 
-# f(32) at 27 C and the corner's supply, then the code for 4.00 MHz.
+# f(32) at 27 C and the corner's supply, then the code for 4.00 MHz. The run is long enough for
+# 21 periods after READY at 3.0 MHz, which slow parts with mismatch reach.
 proc trim_step {} {
-    write_deck trim32 [macro_body 32 9.5u] 27
+    write_deck trim32 [macro_body 32 10.5u] 27
     run_deck trim32
     set f32 [clock_mhz trim32 $::env(SIGNOFF_VDD)]
     set code [pick_code $f32]

@@ -7,6 +7,8 @@ carries their fixes. A second review of the plan added six cases (R1 to R6). Thi
 each case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status in this project. Figures name their run: a bench, a corner and the command that ran it
 (``signoff sim signoff/moonrise.toml BENCH --corner C``, or a ``make`` target that does so).
+Where no run is named, the figure is from the whole sign-off run of commit 63408c7 on a
+clean clone (``bash .ci/run``).
 
 Severity is *blocks* (a row of the specification cannot be met without the fix) or *margin*
 (the fix restores margin that a budget assumed).
@@ -36,7 +38,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - margin
      - The span of #1 covers them.
      - trim at slow and fast.
-     - Covered with less spare than planned: osc gave f(32) of 3.031 MHz at slow (0.772 of tt) and 5.226 MHz at fast (1.330); see R5.
+     - Covered with less spare than planned: osc gave f(32) of 3.031 MHz at slow (0.771 of tt) and 5.227 MHz at fast (1.330); see R5.
    * - 3
      - A pfet_01v8 input pair leaves the comparator's common-mode range below VH at 1.62 V.
      - blocks supply, cancel, osc_bad
@@ -55,14 +57,14 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks cancel at slow
      - One budget for the residual's move, td1 at most 6 ns at slow.
      - cmp_delay at tt and slow; cancel.
-     - cmp_delay at tt: td1 6.18 ns and td2 7.70 ns at full bias, 8.71 and 10.90 ns at half bias, so td2 - td1 moves 0.66 ns. At slow: td1 5.90 ns (limit 6), td2 7.53 ns, half bias 8.41 and 10.69 ns, a move of 0.64 ns. The planned estimate 0.41 (td1 half - td1 full) gives 1.03 ns, 0.03 ns over its 1.0 ns budget, but the measured move is 0.64 ns. cancel: 0.43 % at tt and 0.47 % at slow, -40 C, 1.62 V (limit 1).
+     - cmp_delay at tt: td1 6.18 ns and td2 7.70 ns at full bias, 8.71 and 10.90 ns at half bias, so td2 - td1 moves 0.66 ns. At slow: td1 5.90 ns (limit 6), td2 7.53 ns, half bias 8.41 and 10.69 ns, a move of 0.64 ns. The planned estimate 0.41 (td1 half - td1 full) gives 1.03 ns, 0.03 ns over its 1.0 ns budget, but the measured move is 0.64 ns. cancel: 0.41 % at tt and 0.45 % at slow, -40 C, 1.62 V (limit 1).
    * - 6
      - Four supply terms at 0.15 % add to 0.60 %, and the firing level's move with VDD was
        missing.
      - blocks supply
      - Five signed terms at most 0.4 %, open-loop gain at least 100, tap tree under 3 kOhm.
      - supply at every corner.
-     - supply: 0.32 % at tt and 0.46 % at slow, met; 0.74 % at fast, missed (listed in signoff/pending).
+     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises.
    * - 7
      - Each reference move takes charge from vh, so mean VH sits under its DC value (f about
        0.9 % high), and a model fed from DC taps is about 1.2 % off.
@@ -70,14 +72,14 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - VH' and Vstart terms in the period equation; the model takes mean tap voltages from the
        oscillating macro.
      - osc prints mean(vh) minus its value before phase_rst_b is released.
-     - osc: mean VH is 6.0 mV under its value before release at tt, as predicted (f about 1.2 % above a model fed with DC taps). At fast it is 9.5 mV under. At slow it is 18.6 mV above, which the plan did not foresee; listed as vh-shift-slow. The model must take mean tap voltages from the oscillating macro, as planned.
+     - osc: mean VH is 6.2 mV under its value before release at tt, as predicted (f about 1.2 % above a model fed with DC taps). At fast it is 9.0 mV under. At slow it is 14.6 mV above, which the plan did not foresee; listed as vh-shift-slow. The model must take mean tap voltages from the oscillating macro, as planned.
    * - 8
      - Temperature: no mix of the two resistors nulls first order; tc2 alone costs about 1 %
        at 125 C.
      - blocks temp
      - Ic/IL rises with temperature (Ic takes more of the PTAT share).
      - temp at -40, 27, 85 and 125 C at each corner, with fitted terms.
-     - temp at tt: 0.98 % (limit 2, stretch 1), first-order term +119 ppm/K, second order -0.39 ppm/K2. At slow: 1.75 %, +225 ppm/K and -0.47 ppm/K2, so the row is met and the stretch row missed. Fast: see the CI run.
+     - temp: 0.97 % at tt (+122 ppm/K), 1.83 % at slow (+229 ppm/K) and 0.42 % at fast (+50 ppm/K), against 2 %, so the row is met; the 1 % stretch row is missed at slow.
    * - 9
      - The phase control had no reset, so a wake after EN fell in phase two began with a
        one-pulse half.
@@ -92,7 +94,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks recover_runts
      - Tap time constants under 0.1 us (0.5 pF on vl and vh), bias_ok resets the sequencer.
      - ``make review-dip``: the dip at eight points of a half period; recover in CI.
-     - recover (signoff sim): 2.03, 2.22 and 1.87 us at tt, slow and fast, no runt. ``make review-dip`` at tt (transmission-gate tree): with the dip at each of the eight points the first correct edge came 1.97 to 2.20 us after VDD returned, with no runt.
+     - recover: 2.03, 2.22 and 1.87 us at tt, slow and fast, no runt. ``make review-dip`` at tt (transmission-gate tree): with the dip at each of the eight points the first correct edge came 1.97 to 2.20 us after VDD returned, with no runt.
    * - 11
      - A watchdog that samples raw_clk at 4 MHz sees a 4.000 MHz clock as stopped.
      - blocks wake and recover
@@ -122,7 +124,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - margin
      - Supply in one transient with VDD stepped; temp target 12 minutes.
      - CI prints each check's time.
-     - RESULT_CI
+     - The whole sign-off run took 54 minutes on 8 cores (325 CPU-minutes), while other runs shared the machine; the trim row's 18 runs are the largest part. Aim is 30 minutes; open.
    * - 16
      - Kind models runs no DRC, LVS or extraction, so a drawn core with errors would pass.
      - blocks layout rows
@@ -165,7 +167,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks trim_reach_mc
      - C sized for f(32) near 3.92 MHz at typical.
      - osc at tt, slow and fast.
-     - Open: osc gave f(32) = 3.929 MHz at tt, 3.031 MHz at slow and 5.226 MHz at fast. The corners spread wider than the plan assumed (0.79 and 1.30), so by the designed ratios codes 0 and 63 leave only 0.8 and 0.9 % instead of 3 %. Listed as trim-span.
+     - Open: osc gave f(32) = 3.929 MHz at tt, 3.031 MHz at slow and 5.227 MHz at fast. The corners spread wider than the plan assumed (0.79 and 1.30), so by the designed ratios codes 0 and 63 leave only 0.8 and 0.9 % instead of 3 %. Listed as trim-span.
    * - R6
      - CLKREF was described as the watchdog's time base only, yet the wake-up and shutdown
        need it.
@@ -231,4 +233,4 @@ Findings of this project
      - The tap tree is nfet pass gates, because its pfets never conduct below 0.8 V; this
        removed 126 of about 700 transistors from every run.
      - CI time.
-     - RESULT_CI
+     - About 10 % less time per run (osc at tt: 7.2 to 6.4 minutes on a loaded machine), with f(32) moved by 0.01 %.

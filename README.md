@@ -23,9 +23,29 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
 
 ## Results
 
-All figures below are from transistor-level schematics with estimated wire loads. The core is not drawn yet, so none is from an extracted layout. Each figure names the bench and corner it comes from; the sign-off run is `signoff run signoff/moonrise.toml` as CI runs it.
+All figures below are from one whole run of `signoff run signoff/moonrise.toml` on a clean clone of commit 63408c7, as CI runs it (`bash .ci/run`, 54 minutes on 8 cores). Each comes from the bench named in its row, on transistor-level schematics with estimated wire loads; the core is not drawn yet, so none is from an extracted layout. The trimmed rows (supply, temp, cancel) use the code that the trim step picks from f(32) at 27 C and the ladder's designed tap ratios, because the real-number model is not built yet.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| osc_freq_tt: f at TRIM 32 (MHz) | 3.8 to 4.2 at tt | 3.929 | 3.031 | 5.227 | osc | met |
+| osc_halves: clean halves after READY | at least 40 | 61 | 46 | 83 | osc | met |
+| osc_bad: bad halves after READY | 0 | 0 | 0 | 0 | osc | met |
+| supply: largest deviation, 1.62 to 1.98 V (%) | 0.5 | 0.323 | 0.483 | 0.729 | supply | missed at fast |
+| temp: largest deviation, -40 to 125 C (%) | 2.0 (stretch 1.0) | 0.972 | 1.827 | 0.416 | temp | met, stretch missed at slow |
+| cancel: shift at half comparator bias (%) | 1.0 | 0.415 | 0.450 | | cancel | met |
+| trim rows (model sweep, model-chosen code, agreement) | | | | | trim | open: no model yet |
+| wake: EN to first correct edge (us) | 3.0 | 2.173 | 2.362 | 2.015 | wake | met |
+| wake_runts | 0 | 0 | 0 | 0 | wake | met |
+| recover: VDD back to first correct edge (us) | 6.0 | 2.032 | 2.222 | 1.874 | recover | met |
+| recover_runts | 0 | 0 | 0 | 0 | recover | met |
+| idd_active (uA) | 90 at tt | 66.7 | | | power | met |
+| idd_pd (uA) | 2.0 at fast | | | 1.277 | power | met |
+| bias_start (us) | 1.0 | 0.145 | 0.596 | 0.451 | bias | met |
+| bias_loop | 0.8 | 0.460 | 0.460 | 0.461 | bias | met |
+| duty (%), stretch | 47 to 53 | 50.31 | 50.35 | 50.23 | osc | met |
+| sequencer bench, reset test and flow | | | | | seq, flow | open: not built yet |
+
+With the designed-ratio trim, the trim bench gave 3.999 MHz at tt, 4.090 MHz at slow and 4.068 MHz at fast (trim.f_designed_mhz), and 3.987 to 4.007 MHz for the five mismatch samples at tt.
 
 The rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list at the end of every run.
 
