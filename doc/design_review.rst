@@ -105,7 +105,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - A count checked at the edge that its own second pulse makes reads 1 in silicon.
      - blocks wake in silicon
      - Each side's count is checked at the edge that ends the other side's half.
-     - Sequencer bench with the pulse lead swept, gate-level wake (both not built).
+     - Sequencer bench with the second pulse's advance on the edge swept, gate-level wake (both not built).
      - Built in rtl/mr_seq.sv; its benches wait for the logic work.
    * - 13
      - The sequencer's leakage share covered only about 16 flops.
@@ -174,7 +174,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks wake for a user who stops CLKREF
      - The README's pin table says that CLKREF must run whenever VDD is present.
      - Documentation.
-     - Fixed in the README; the plan's pin table is the steering side's.
+     - Fixed in the README and the datasheet; the pin table of the moonrise-osc architecture (section Pins) still calls CLKREF the watchdog time base only.
 
 Findings of this project
 ------------------------
