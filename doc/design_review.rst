@@ -64,7 +64,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks supply
      - Five signed terms at most 0.4 %, open-loop gain at least 100, tap tree under 3 kOhm.
      - supply at every corner.
-     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises.
+     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises. A first diagnosis found td1 at the VL crossing growing from 7.6 to 8.9 ns at 1.62 V at fast, near the comparator's low common-mode limit (doc/notes/supply-fast-td1.md).
    * - 7
      - Each reference move takes charge from vh, so mean VH sits under its DC value (f about
        0.9 % high), and a model fed from DC taps is about 1.2 % off.
