@@ -124,7 +124,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - margin
      - Supply in one transient with VDD stepped; temp target 12 minutes.
      - CI prints each check's time.
-     - The whole sign-off run took 54 minutes on 8 cores (325 CPU-minutes), while other runs shared the machine; the trim row's 18 runs are the largest part. Aim is 30 minutes; open.
+     - The whole sign-off run took 54 minutes on 8 cores (325 CPU-minutes) while other runs shared the machine, and 40 minutes (294 CPU-minutes) alone in a second run of commit ff1e64d. The trim row's 18 runs are the largest part. The aim is 30 minutes, so this stays open.
    * - 16
      - Kind models runs no DRC, LVS or extraction, so a drawn core with errors would pass.
      - blocks layout rows

@@ -23,7 +23,7 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
 
 ## Results
 
-All figures below are from one whole run of `signoff run signoff/moonrise.toml` on a clean clone of commit 63408c7, as CI runs it (`bash .ci/run`, 54 minutes on 8 cores). Each comes from the bench named in its row, on transistor-level schematics with estimated wire loads; the core is not drawn yet, so none is from an extracted layout. The trimmed rows (supply, temp, cancel) use the code that the trim step picks from f(32) at 27 C and the ladder's designed tap ratios, because the real-number model is not built yet.
+All figures below are from one whole run of `signoff run signoff/moonrise.toml` on a clean clone of commit 63408c7, as CI runs it (`bash .ci/run`; 54 minutes on 8 cores shared with other runs, 40 minutes alone in a second run of commit ff1e64d). Each comes from the bench named in its row, on transistor-level schematics with estimated wire loads; the core is not drawn yet, so none is from an extracted layout. The trimmed rows (supply, temp, cancel) use the code that the trim step picks from f(32) at 27 C and the ladder's designed tap ratios, because the real-number model is not built yet.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
