@@ -1,7 +1,7 @@
 # Shared steps of the command benches: decks, ngspice runs, frequency and the trim step.
 set ::bench_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::bench_root meas clock.tcl]
-source [file join $::bench_root bench after_ready.tcl]
+source [file join $::bench_root bench pulses.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"

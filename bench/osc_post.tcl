@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Post step of the osc bench: period, duty and half-period counts after READY.
 source [file join [file dirname [info script]] .. meas clock.tcl]
-source [file join [file dirname [info script]] after_ready.tcl]
+source [file join [file dirname [info script]] pulses.tcl]
 
 set file [file join $::env(SIGNOFF_DIR) osc.txt]
 set vdd $::env(SIGNOFF_VDD)

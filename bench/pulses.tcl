@@ -1,4 +1,4 @@
-# CLK pulses from a waveform file, for the wake and recover benches.
+# CLK pulses and READY from a waveform file, for the macro benches.
 
 # Crossings of VDD/2 as a list of {time rising full}, where full tells whether the level
 # that ended at this crossing reached 90 % (or 10 %) of VDD.
@@ -90,4 +90,18 @@ proc require_first_rise {pulses period after event file} {
         exit 1
     }
     return $first
+}
+
+# READY's last rising crossing, after which it stays high to the end of the file.
+proc after_ready {file vdd} {
+    set last ""
+    foreach edge [clock_edges $file ready $vdd] {
+        lassign $edge at rising
+        set last [expr {$rising ? $at : ""}]
+    }
+    if {$last eq ""} {
+        puts stderr "error: READY is not high at the end of $file"
+        exit 1
+    }
+    return $last
 }
