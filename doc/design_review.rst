@@ -44,7 +44,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks supply, cancel, osc_bad
      - pfet_01v8_lvt pair with its n-well on VDD.
      - cmp_dc at 1.62 V: tail current over 0.10 to 0.75 V.
-     - Met at tt: cmp_dc at 1.62 V holds the tail current within 2.4 % from 0.10 to 0.75 V. Open at slow (the current falls 27 % near 0.745 V, tail VSD 66 mV) and at fast (the output stage stays undecided near 0.10 V and the supply current rises up to 3 times); listed as cmp-cm-range.
+     - ``make review-cmp`` at 1.62 V: the tail current stays within 3.9 % from 0.10 to 0.75 V at tt and within 3.6 % at fast, met. At slow it falls 33 % near 0.75 V (tail VSD 62 mV), so the top of the window is missed there; slow trims near code 0 with VH about 0.40 V. Listed as cmp-cm-range.
    * - 4
      - IL R from a beta multiplier alone rises 1.33 to 1.67 times at fast, 125 C.
      - blocks supply at fast
@@ -57,14 +57,14 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks cancel at slow
      - One budget for the residual's move, td1 at most 6 ns at slow.
      - cmp_delay at tt and slow; cancel.
-     - cmp_delay at tt: td1 6.18 ns and td2 7.70 ns at full bias, 8.71 and 10.90 ns at half bias, so td2 - td1 moves 0.66 ns. At slow: td1 5.90 ns (limit 6), td2 7.53 ns, half bias 8.41 and 10.69 ns, a move of 0.64 ns. The planned estimate 0.41 (td1 half - td1 full) gives 1.03 ns, 0.03 ns over its 1.0 ns budget, but the measured move is 0.64 ns. cancel: 0.41 % at tt and 0.45 % at slow, -40 C, 1.62 V (limit 1).
+     - ``make review-cmp``, cmp_delay at tt: td1 5.69 ns and td2 7.10 ns at full bias, 7.79 and 9.76 ns at half bias, so td2 - td1 moves 0.56 ns. At slow: td1 5.42 ns (limit 6), td2 6.92 ns, half bias 7.42 and 9.45 ns, a move of 0.52 ns. The planned estimate 0.41 (td1 half - td1 full) gives 0.82 ns, inside its 1.0 ns budget. cancel: 0.41 % at tt and 0.45 % at slow, -40 C, 1.62 V (limit 1).
    * - 6
      - Four supply terms at 0.15 % add to 0.60 %, and the firing level's move with VDD was
        missing.
      - blocks supply
      - Five signed terms at most 0.4 %, open-loop gain at least 100, tap tree under 3 kOhm.
      - supply at every corner.
-     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises. A first diagnosis found td1 at the VL crossing growing from 7.6 to 8.9 ns at 1.62 V at fast, near the comparator's low common-mode limit (doc/notes/supply-fast-td1.md).
+     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises. A first diagnosis found td1 at the VL crossing growing from 7.6 to 8.9 ns at 1.62 V at fast (doc/notes/supply-fast-td1.md).
    * - 7
      - Each reference move takes charge from vh, so mean VH sits under its DC value (f about
        0.9 % high), and a model fed from DC taps is about 1.2 % off.

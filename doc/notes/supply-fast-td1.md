@@ -9,9 +9,10 @@ saved). The main term does not move: (mean VH - VL/2) over the phase-two slope o
 within 0.06 % over the three levels, because VH, VL and Ic all move by about 2 % together. The
 comparator delays do move. td1, at the VL crossing near 0.14 V, is 8.91, 7.56 and 6.62 ns at
 1.62, 1.80 and 1.98 V, while td2, at VH near 0.59 V, stays at 7.2, 7.0 and 6.8 ns. So td2 - td1
-changes by 1.15 ns between 1.62 and 1.80 V, about 0.5 % of the half period. At fast, 125 C the
-input pair has little headroom at the bottom of its common-mode range (see the cmp_dc result at
-fast, 1.62 V, in the design review), and a lower VDD takes more of it.
+changes by 1.15 ns between 1.62 and 1.80 V, about 0.5 % of the half period. The DC sweep of the comparator at fast, 1.62 V
+(make review-cmp) holds its tail current within 3.6 % down to 0.10 V, so the tail stays
+biased; the likely cause is the small headroom of the pair and its load at the bottom of the
+range at 125 C, which a lower VDD shrinks further. That cause is not confirmed yet.
 
 Fix not made yet: the comparator needs more room at the low end at fast, for example a lower VGS
 in the mirror load (nfet_01v8_lvt or a wider device) or a higher VL, and then the supply, cancel
