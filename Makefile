@@ -3,7 +3,7 @@ BENCH   ?= osc
 CORNER  ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all sim test meas-test ladder-check bench signoff pending clean
+.PHONY: all sim sim-report test meas-test ladder-check bench signoff pending clean
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
@@ -17,15 +17,40 @@ $(SEQ_DIR)/seq_power.txt: $(SEQ_DIR)/mr_seq_synth.v rtl/seq_power.tcl
 	mv $@.tmp $@
 
 # MAIN JOB
-# The macro at typical: frequency, duty and current, and a PNG of CLK and both ramps.
+# The macro at typical: frequency, duty, halves and active current, and a PNG of CLK and both ramps.
+SIM_DIR := build/sim
+
 sim: all
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt --out build/sim | grep -E '^(freq_mhz|duty_pct|good_halves|bad_halves|vh_shift_mv) '
-	$(SIGNOFF) sim $(CONFIG) power --corner tt --out build/sim_power | grep -E '^idd_active_ua '
-	tclsh tools/plot_osc.tcl build/sim/spec/osc/tt/osc.txt build/sim/osc_tt.png
+	@echo "make sim: osc and power benches of the whole macro at typical, side by side (about 5 minutes)"
+	@rm -rf $(SIM_DIR) && mkdir -p $(SIM_DIR)
+	@$(SIGNOFF) sim $(CONFIG) osc --corner tt --out $(SIM_DIR)/osc > $(SIM_DIR)/osc.log 2>&1 & osc=$$!; \
+	 $(SIGNOFF) sim $(CONFIG) power --corner tt --out $(SIM_DIR)/power > $(SIM_DIR)/power.log 2>&1; power=$$?; \
+	 wait $$osc; osc=$$?; \
+	 [ $$osc -eq 0 ] && [ $$power -eq 0 ] || { tail -n 20 $(SIM_DIR)/osc.log $(SIM_DIR)/power.log; exit 1; }
+	@tclsh tools/sim_report.tcl $(SIM_DIR)/osc/spec/osc/tt $(SIM_DIR)/power/spec/power/tt $(SIM_DIR)/osc_tt.png
+
+# The printing and plotting steps of the main job, on the runs of the whole sign-off run.
+SIGNOFF_RUNS := build/signoff/moonrise/spec
+
+sim-report:
+	@echo "make sim-report: the main job's figures from the sign-off run's osc and power runs at typical"
+	@tclsh tools/sim_report.tcl $(SIGNOFF_RUNS)/osc/tt $(SIGNOFF_RUNS)/power/tt build/signoff_osc_tt.png
 
 # ONE BENCH AT ONE CORNER
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench_$(BENCH)_$(CORNER)
+
+# LAYOUT
+# Magic writes every cell into its working folder, so it runs inside build/layout.
+LAYOUT_DIR := build/layout
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/mr_core.tcl < /dev/null > magic.log 2>&1
+	grep '^DRC ' $(LAYOUT_DIR)/magic.log
+	test -s $(LAYOUT_DIR)/mr_core.gds
 
 # TESTS
 test: all meas-test ladder-check signoff
@@ -43,6 +68,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory sim-report || status=1; \
 	echo "signoff/pending (open rows):"; cat signoff/pending; exit $$status
 
 pending:
@@ -68,8 +94,34 @@ review-wake: all
 review-dip: all
 	$(SIGNOFF) sim $(CONFIG) recover_points --corner tt --at point=$(REVIEW_POINTS) --out build/review_dip | grep '^recover_points'
 
+# The oscillator stopped at eighths of a raw_clk period, in finer steps up to both of its edges,
+# and once without a release, after which the macro must stay quiet.
+TIMEOUT_POINTS := 0,0.05,0.1,0.15,0.2,1,2,3,4,4.1,4.15,4.2,4.25,5,6,7
+
+review-timeout: all
+	$(SIGNOFF) sim $(CONFIG) timeout_points --corner tt --at point=$(TIMEOUT_POINTS) -j 2 --out build/review_timeout | grep '^timeout_points'
+	$(SIGNOFF) sim $(CONFIG) timeout_points --corner tt --at point=1 --at hold=100u --out build/review_timeout_hold | grep '^timeout_points'
+
 # TREF is the CLK period that osc measured at tt, so that CLKREF runs at the clock's own rate.
 review-lock: all
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at tref=$(TREF) --out build/review_lock | grep '^lock'
 
-.PHONY: review-cmp review-wake review-dip review-lock
+# The binding end of the trim range at 27 C, nominal and for each fixed-seed mismatch sample:
+# code 0 at slow must reach 4.08 MHz and code 63 at fast stay under 3.92 MHz, so that every part
+# trims to 4.00 MHz with 2 % to spare. The other ends lie 25 % or more beyond and are not run.
+review-trim-span: all
+	for end in slow:0 fast:63; do $(SIGNOFF) sim $(CONFIG) osc --corner $${end%:*} --samples 5 --at temp=27 --at code=$${end#*:} -j 2 --out build/review_trim_span_$${end%:*} | grep '^osc'; done
+	grep -H '^freq_mhz' build/review_trim_span_*/spec/osc/*/post.log | awk '{ n = split($$1, part, "/"); run = part[n - 1]; \
+	    low = run ~ /_code_0\.0_/; ok = low ? $$NF >= 4.08 : $$NF <= 3.92; bad += !ok; \
+	    printf "%-40s %8.4f MHz  %s\n", run, $$NF, ok ? "ok" : "MISSED" } END { exit bad > 0 }'
+
+# The supply-detect reset beyond its CI cases: the flop's state-loss level, the threshold and
+# current, a 100 us ramp, and 1 us dips to 0.4 and 1.0 V and with 1 us/V edges.
+review-por: all
+	$(SIGNOFF) sim $(CONFIG) por_flop -j 2 --corner slow,fast --at hold=100u --at edge=0.1u,1u --out build/review_por_flop | grep '^por_flop'
+	$(SIGNOFF) sim $(CONFIG) por_trip -j 2 --corner tt,slow,fast --out build/review_por_trip | grep '^por_trip'
+	$(SIGNOFF) sim $(CONFIG) por_ramp -j 2 --corner tt,slow,fast --at ramp=100u --out build/review_por_ramp | grep '^por_ramp'
+	$(SIGNOFF) sim $(CONFIG) por_dip -j 2 --corner tt,slow,fast --at low=0.4,1.0 --at edge=0.1u,1u --out build/review_por_dip | grep '^por_dip'
+	$(SIGNOFF) sim $(CONFIG) por_dip -j 2 --corner tt,slow,fast --at edge=1u --out build/review_por_dip_slow | grep '^por_dip'
+
+.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span

@@ -12,7 +12,7 @@ xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 
 .control
 save v(clk) v(ready) v(xdut.cmp1) v(xdut.cmp2) v(xdut.xcore.vh) v(xdut.phase_rst_b) v(xdut.xcore.c1) v(xdut.xcore.c2)
-tran 0.1n 10.5u 0 0.4n
+tran 0.1n 10.5u 0 0.6n
 
 * VH AGAINST ITS DC VALUE
 * Before phase_rst_b is released the references do not switch, so vh sits at its DC value.

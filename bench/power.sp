@@ -12,7 +12,7 @@ xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 
 .control
 save v(clk) v(ready) i(vvdd) v(xdut.bias_en)
-tran 0.1n 11.5u 0 0.4n
+tran 0.1n 11.5u 0 0.6n
 
 * ACTIVE
 * 12 periods from 3.0 us, after READY (about 2.6 us)

@@ -13,7 +13,7 @@ xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 
 .control
 save v(clk) v(ready) v(en) v(xdut.cmp1) v(xdut.cmp2)
-tran 0.1n 7u 0 0.4n
+tran 0.1n 7u 0 0.6n
 set wr_vecnames
 set wr_singlescale
 wrdata wake_op.txt v(clk) v(ready) v(en) v(xdut.cmp1) v(xdut.cmp2)

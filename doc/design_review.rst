@@ -234,3 +234,33 @@ Findings of this project
        removed 126 of about 700 transistors from every run.
      - CI time.
      - About 10 % less time per run (osc at tt: 7.2 to 6.4 minutes on a loaded machine), with f(32) moved by 0.01 %.
+   * - P7
+     - The trim range left 0.8 and 0.9 % beyond the corners, a fast mismatch sample needed more
+       than code 63, and the res_generic_po fine steps grew 7 % at slow and made the drift
+       follow the code.
+     - blocks trim_reach_mc
+     - Ladder regenerated: 63 res_high_po w=2.85 segments at 0.93 % per code over 27 narrow
+       res_high_po units and a fixed res_generic_po w=1 drift string (spice/gen_ladder.tcl,
+       doc/notes/ladder-trim-span.md). Steps from the kit's values: 0.928 to 0.932 % at tt and
+       slow, 0.914 to 0.921 % at fast.
+     - osc at slow and fast, 27 C, codes 0, 32 and 63; ``make review-trim-span``; temp at tt
+       and fast.
+     - Nominal parts met: osc gave f(0) = 4.105 MHz at slow (2.6 % above 4.00) and f(63) =
+       3.891 MHz at fast (2.7 % below), with f(32) = 3.933 MHz at tt. ``make review-trim-span``
+       (run on commit 0c72067 with this ladder, its reader and the target): code 0 at slow gave 4.009, 4.189, 4.190,
+       4.006 and 4.184 MHz for samples 1 to 5, and code 63 at fast 3.792, 3.947, 3.975, 3.794 and
+       3.966 MHz, so every sample reaches 4.00 MHz but five of the ten ends miss the 2 % margin
+       (worst 0.1 % at slow, sample 4). A sample moves about the same at both corners (samples
+       1 and 4 about -2.4 %, 2, 3 and 5 up to +2.1 %), so the range would have to grow by about
+       3.5 %, which steps under 0.95 % cannot give. Open. temp: 0.61 % at tt (+74 ppm/K, code
+       30) and 0.90 % at fast (+112 ppm/K, code 60).
+   * - P8
+     - The trim tree's six W=2 nfets measured 9.6 kOhm at fast, 125 C, 1.62 V with the tap at
+       0.645 V, against 3 kOhm.
+     - margin for supply
+     - Widths 4, 6, 8, 12, 16 and 20 um from the leaves to vh (doc/notes/ladder-tree-resistance.md).
+     - DC run of the ladder at fast, 125 C, 1.62 V; osc at tt.
+     - 2.35 kOhm at 0.65 V (code 63 at fast, 125 C), 4.0 kOhm at 0.74 V. The taps now settle
+       twice as slowly (1 % after 1.02 us from an IL step, was 0.55 us), so vh_shift_mv in osc
+       at tt reads +9.5 where it read -6.2 while the running mean of vh is unchanged. Wake and
+       recover not run again.

@@ -31,8 +31,7 @@ xcore VDD VSS vbp_l vbp_c vbpc vbp_t trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 tri
 xphase VDD VSS cmp1 cmp2 phase_rst_b gate_en seq_ready raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h mr_phase
 
 * SEQUENCER
-* The supply-detect reset is not built yet, so por_b is tied high.
-xtie VSS VSS VDD VDD por_b tie_lo sky130_fd_sc_hd__conb_1
+xpor VDD VSS por_b mr_por
 xseq VDD VSS en_i clkref_i cmp1 cmp2 raw_clk bias_ok por_b bias_en phase_rst_b gate_en seq_ready mr_seq_hook
 
 * WIRE ESTIMATES

@@ -3,16 +3,17 @@
 .subckt mr_cap VSS c1 c2
 
 * SIDE A
-* 19.15 x 19.15 um is 0.745 pF, four make 2.98 pF, sized for f(32) near 3.92 MHz at typical,
-* which leaves about 3 % of trim range at both ends (2.93 pF gave 3.987 MHz in osc at tt)
-xa1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
-xa2 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
-xa3 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
-xa4 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
+* 18.3 x 18.3 um is 0.68 pF, four make 2.72 pF. The extracted core adds about 0.25 pF of plate
+* and wiring capacitance to each side, so f(32) at tt comes near 3.95 MHz with the core drawn,
+* which puts 4.00 MHz near the middle of the trim range (the schematic alone runs about 8 % fast)
+xa1 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xa2 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xa3 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xa4 c1 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 
 * SIDE B
-xb1 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
-xb2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
-xb3 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
-xb4 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
+xb1 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xb2 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xb3 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xb4 c2 VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 .ends mr_cap

@@ -13,14 +13,16 @@ xin_cap d1 inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xin_ref o1 inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MIRROR LOAD
-* W=4 L=1 keeps VGS near 0.55 V at fast, hot, so the pair stays saturated down to VL - 50 mV
-xload_d d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_o o1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt: a regular-vt load sat at 0.60 V at fast, 125 C and left the pair in triode at VL
+* (VSD 0.12 V), so the delay at VL moved 2.5 ns over the supply range; lvt loads sit near 0.48 V
+xload_d d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_o o1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GAIN STAGE
-* o1 tops out at inp + VSG of the pair (0.6 V at fast, hot), too low for an inverter,
-* so an nfet with its threshold near 0.45 V reads it; one vbp_t unit is its load
-xgain o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* o1 tops out at inp + VSG of the pair (0.6 V at fast, hot), too low for an inverter, so an
+* nfet reads it against one vbp_t unit; lvt at the load's current density, so that it trips
+* where o1 balances and the pair's offset stays small
+xgain o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgload o2 vbp_t VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT INVERTER

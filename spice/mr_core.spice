@@ -10,17 +10,4 @@ xcap VSS c1 c2 mr_cap
 xcmp1 VDD VSS c1 ref1 vbp_t cmp1 mr_cmp
 xcmp2 VDD VSS c2 ref2 vbp_t cmp2 mr_cmp
 
-* WIRE ESTIMATES
-* Until the core is drawn: about 0.1 fF/um of metal2 over the expected run lengths.
-cw_top top VSS 10f
-cw_vl vl VSS 15f
-cw_vh vh VSS 15f
-cw_lega leg_a VSS 10f
-cw_legb leg_b VSS 10f
-cw_c1 c1 VSS 15f
-cw_c2 c2 VSS 15f
-cw_ref1 ref1 VSS 5f
-cw_ref2 ref2 VSS 5f
-cw_cmp1 cmp1 VSS 5f
-cw_cmp2 cmp2 VSS 5f
 .ends mr_core

@@ -37,10 +37,20 @@ xdis1 raw_clk raw_d prst VSS VSS VDD VDD dis1 sky130_fd_sc_hd__or3_1
 xdis2 sa1 prst VSS VSS VDD VDD dis2 sky130_fd_sc_hd__or2_1
 
 * LEG B STEERING
-* Leg B charges only in phase one, and runs into VSS otherwise.
+* Leg B charges only in phase one, and runs into VSS otherwise. It leaves the capacitor through
+* a replica of the release path behind the second pulse (inverter, nand, delay cell, buffer),
+* so that both logic delays of a half move alike with VDD and temperature.
 xrawn raw_clk VSS VSS VDD VDD raw_n sky130_fd_sc_hd__inv_1
-xsb1 raw_clk ph1 VSS VSS VDD VDD sb1 sky130_fd_sc_hd__nor2_1
-xsb2 raw_n ph2 VSS VSS VDD VDD sb2 sky130_fd_sc_hd__nor2_1
+xp1i ph1 VSS VSS VDD VDD ph1_b sky130_fd_sc_hd__inv_1
+xp1n ph1_b ph1_b VSS VSS VDD VDD ph1_n sky130_fd_sc_hd__nand2_1
+xp1d ph1_n VSS VSS VDD VDD ph1_dl sky130_fd_sc_hd__dlygate4sd1_1
+xp1b ph1_dl VSS VSS VDD VDD ph1_late sky130_fd_sc_hd__buf_1
+xp2i ph2 VSS VSS VDD VDD ph2_b sky130_fd_sc_hd__inv_1
+xp2n ph2_b ph2_b VSS VSS VDD VDD ph2_n sky130_fd_sc_hd__nand2_1
+xp2d ph2_n VSS VSS VDD VDD ph2_dl sky130_fd_sc_hd__dlygate4sd1_1
+xp2b ph2_dl VSS VSS VDD VDD ph2_late sky130_fd_sc_hd__buf_1
+xsb1 raw_clk ph1_late VSS VSS VDD VDD sb1 sky130_fd_sc_hd__nor2_1
+xsb2 raw_n ph2_late VSS VSS VDD VDD sb2 sky130_fd_sc_hd__nor2_1
 xsbd sb1 sb2 VSS VSS VDD VDD sbd sky130_fd_sc_hd__nor2_1
 
 * REFERENCE SELECT

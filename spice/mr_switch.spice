@@ -2,10 +2,11 @@
 .subckt mr_switch VDD VSS dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h leg_a leg_b c1 c2 vl vh ref1 ref2
 
 * DISCHARGE
-* W=1 empties 0.75 V from 2.9 pF in about 20 ns and holds the idle capacitor under 20 mV
-* while a steered leg overlaps it
-xdis1 c1 dis1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdis2 c2 dis2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both legs run through the discharge switch until it lets go, so a capacitor starts at
+* 2Ic Ron, which moves with the gate drive. W=3 keeps that start under 5 mV and its move over
+* the supply range near 0.05 ns, while the channel charge left on C stays near 2.5 fC.
+xdis1 c1 dis1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdis2 c2 dis2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * LEG A STEERING
 * nfets, because the capacitor stays under 0.8 V where a pfet would not conduct;
