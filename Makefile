@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 include mk/seq.mk
 
 # BUILD
-all: seq $(SEQ_DIR)/seq_power.txt
+all: seq $(SEQ_DIR)/seq_power.txt layout
 
 $(SEQ_DIR)/seq_power.txt: $(SEQ_DIR)/mr_seq_synth.v rtl/seq_power.tcl
 	PDK_ROOT=$(SEQ_PDK_ROOT) sta -no_init -no_splash -exit rtl/seq_power.tcl > $@.tmp
@@ -95,12 +95,16 @@ review-dip: all
 	$(SIGNOFF) sim $(CONFIG) recover_points --corner tt --at point=$(REVIEW_POINTS) --out build/review_dip | grep '^recover_points'
 
 # The oscillator stopped at eighths of a raw_clk period, in finer steps up to both of its edges,
-# and once without a release, after which the macro must stay quiet.
+# and once without a release, after which the macro must stay quiet. The edge points bracket the
+# last stop that still lets each raw_clk edge through. The run without a release stops a period
+# later than point 1 (point 9), so that five CLK periods come before the stop.
 TIMEOUT_POINTS := 0,0.05,0.1,0.15,0.2,1,2,3,4,4.1,4.15,4.2,4.25,5,6,7
+TIMEOUT_EDGE_POINTS := 0.06,0.07,0.08,0.09,4.02,4.04,4.06,4.08
 
 review-timeout: all
 	$(SIGNOFF) sim $(CONFIG) timeout_points --corner tt --at point=$(TIMEOUT_POINTS) -j 2 --out build/review_timeout | grep '^timeout_points'
-	$(SIGNOFF) sim $(CONFIG) timeout_points --corner tt --at point=1 --at hold=100u --out build/review_timeout_hold | grep '^timeout_points'
+	$(SIGNOFF) sim $(CONFIG) timeout_points --corner tt --at point=$(TIMEOUT_EDGE_POINTS) -j 2 --out build/review_timeout_edge | grep '^timeout_points'
+	$(SIGNOFF) sim $(CONFIG) timeout_points --corner tt --at point=9 --at hold=100u --out build/review_timeout_hold | grep '^timeout_points'
 
 # TREF is the CLK period that osc measured at tt, so that CLKREF runs at the clock's own rate.
 review-lock: all
@@ -124,4 +128,8 @@ review-por: all
 	$(SIGNOFF) sim $(CONFIG) por_dip -j 2 --corner tt,slow,fast --at low=0.4,1.0 --at edge=0.1u,1u --out build/review_por_dip | grep '^por_dip'
 	$(SIGNOFF) sim $(CONFIG) por_dip -j 2 --corner tt,slow,fast --at edge=1u --out build/review_por_dip_slow | grep '^por_dip'
 
-.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span
+# Comparator and logic delays behind both firings, and the start voltages, at fast at both supply ends.
+review-paths: all
+	$(SIGNOFF) sim $(CONFIG) paths --corner fast --at vdd=1.62,1.98 --out build/review_paths | grep '^paths'
+
+.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span review-paths

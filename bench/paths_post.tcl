@@ -55,9 +55,22 @@ set dis1_falls [edges_of xdut.dis1 0]
 # its firing and the release of c2
 foreach key {td1 buf1 flop1 gate1 tlog1 td2 buf2 flop2 latch2 delay2 gate2 tlog2 vstart1 vstart2} { set sum($key) {} }
 set count 0
-foreach t_vl $cross_vl {
-    set f1 [next_after $cmp_rises $t_vl]
-    set t_vh [next_after $cross_vh $t_vl]
+# The last crossing before a firing counts, because the charge that a fresh capacitor takes at
+# its release can carry it through VL and back.
+proc last_before {list time} {
+    set found ""
+    foreach at $list { if {$at < $time} { set found $at } }
+    return $found
+}
+set vl_firings {}
+foreach at $cmp_rises {
+    set reference [lindex $wave(xdut.xcore.ref1) [lsearch -sorted -real -bisect $times $at]]
+    if {$reference < 0.3} { lappend vl_firings $at }
+}
+foreach f1 $vl_firings {
+    set t_vl [last_before $cross_vl $f1]
+    if {$t_vl eq ""} continue
+    set t_vh [next_after $cross_vh $f1]
     if {$f1 eq "" || $t_vh eq ""} break
     set f2 [next_after $cmp_rises $t_vh]
     set k1 [next_after $k_rises $f1]

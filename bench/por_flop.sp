@@ -33,14 +33,15 @@ cq0l q0l 0 2f
 cq0h q0h 0 2f
 
 .control
+* No maximum step: with one, every second run after reset stopped at its last point with a
+* timestep too small.
 save v(sup) v(q1l) v(q1h) v(q0l) v(q0h)
 let highest_loss = -1
-let lowest_hold = 0
 let level = 0
 while level < 1.001
   alterparam vmin = $&level
   reset
-  tran 1n $&tstop 0 4n
+  tran 1n $&tstop
   let lost = 0
   meas tran q1l_end find v(q1l) at=$&tread
   meas tran q1h_end find v(q1h) at=$&tread

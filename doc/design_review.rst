@@ -64,7 +64,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks supply
      - Five signed terms at most 0.4 %, open-loop gain at least 100, tap tree under 3 kOhm.
      - supply at every corner.
-     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises. A first diagnosis found td1 at the VL crossing growing from 7.6 to 8.9 ns at 1.62 V at fast (doc/notes/supply-fast-td1.md).
+     - supply: 0.32 % at tt and 0.48 % at slow, met; 0.73 % at fast, missed (listed in signoff/pending). At fast f falls as VDD rises, at tt and slow it rises. A first diagnosis found td1 at the VL crossing growing from 7.6 to 8.9 ns at 1.62 V at fast (doc/notes/supply-rejection.md).
    * - 7
      - Each reference move takes charge from vh, so mean VH sits under its DC value (f about
        0.9 % high), and a model fed from DC taps is about 1.2 % off.
@@ -159,8 +159,9 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks recover_runts
      - CLK is gated by sky130_fd_sc_hd__dlclkp in mr_phase, which holds its enable while
        raw_clk is high.
-     - recover, wake; a sweep of the time-out's phase (not built).
-     - Fixed in the circuit; the sweep is listed as timeout-phase-sweep.
+     - recover, wake; ``make review-timeout``; timeout in CI.
+     - Fixed. ``make review-timeout`` at tt stopped the oscillator at 24 points of one raw_clk
+       period with no runt (section Time-out phase sweep).
    * - R5
      - With f(32) at 4.00 MHz the trim range has about 1.2 % to spare at fast, so a mismatched
        part cannot reach 4 MHz.
@@ -264,3 +265,277 @@ Findings of this project
        twice as slowly (1 % after 1.02 us from an IL step, was 0.55 us), so vh_shift_mv in osc
        at tt reads +9.5 where it read -6.2 while the running mean of vh is unchanged. Wake and
        recover not run again.
+
+Supply-detect reset
+-------------------
+
+mr_por now drives por_b in place of the tie, which answers the circuit half of R1 (random
+sequencer states loaded during the dip are still not built). The design, its bench figures and
+its open weakness are in doc/notes/por-supply-detect.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Check
+     - Run
+     - Result
+   * - State-loss level of a sky130_fd_sc_hd__dfrtp_1 (100 us dips)
+     - ``signoff sim signoff/moonrise.toml por_flop --corner slow,fast --at hold=100u``
+     - Lost at 0.15 V and below at slow and fast, kept from 0.2 V up.
+   * - Threshold, hysteresis and current
+     - ``signoff sim signoff/moonrise.toml por_trip --corner tt,slow,fast``
+     - Rising 1.248, 1.250 and 1.228 V, falling 1.070, 1.053 and 1.093 V, 0.143, 0.090 and
+       0.216 uA at tt, slow and fast. At ss, 125 C: 1.196 and 0.975 V; at ff, -40 C: 1.283 and
+       1.138 V.
+   * - VDD from 0 in 1 us, EN tied high (CI)
+     - por_ramp at tt, slow and fast
+     - por_b held 0.75, 2.01 and 0.25 us after VDD reached 90 %, first correct edge 3.02, 4.44
+       and 2.37 us, no runt, no edge before READY.
+   * - 1 us dip to 0 V, 0.1 us/V edges (CI)
+     - por_dip at tt, slow and fast
+     - por_b held 0.54, 1.08 and 0.36 us, first correct edge 2.83, 3.53 and 2.39 us, no runt,
+       no edge before READY.
+   * - The recover bench's dip to 0.8 V
+     - ``signoff sim signoff/moonrise.toml por_dip --at low=0.8 --at edge=0.05u``; recover
+     - por_b does not fire at any corner, although the falling threshold lies above 0.8 V,
+       because the detector has almost no current at 0.8 V. recover: 2.028, 2.200 and 1.879 us,
+       no runt. Open.
+   * - idd_pd with the reset
+     - power at fast
+     - 1.447 uA (1.277 uA with por_b tied high).
+
+Time-out phase sweep
+--------------------
+
+The oscillator is stopped by a bench pfet that holds the comparator tail line vbp_t at VDD for
+3.1 us, so the watchdog resets the macro while raw_clk stands still, and the bias wait that
+follows the reset ends after the release. Point p stops at 3.4216 us plus p/8 of a 253 ns raw_clk
+period, and the edges of raw_clk near the stops are a rise at 3.4277 us and a fall at 3.5547 us.
+The figures come from ``make review-timeout`` at tt (bench timeout_points, TRIM 32). Runts count
+whole CLK pulses under 40 % of the period or short of full swing over the whole run, and CLK rises
+before the first READY. The last column is taken from the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 14 14 11 7 12 13
+
+   * - Point
+     - Stop (us)
+     - Stop against raw_clk
+     - raw_clk at the stop, at the time-out
+     - Time-out after the stop (us)
+     - Runts
+     - CLK rises, falls while READY is low
+     - First correct edge after the release (us)
+   * - 0
+     - 3.4221
+     - rise -5.6 ns
+     - low, low
+     - 2.116
+     - 0
+     - 0, 0
+     - 0.897
+   * - 0.05
+     - 3.4237
+     - rise -4.0 ns
+     - low, low
+     - 2.114
+     - 0
+     - 0, 0
+     - 0.896
+   * - 0.06
+     - 3.4240
+     - rise -3.7 ns
+     - low, low
+     - 2.114
+     - 0
+     - 0, 0
+     - 0.895
+   * - 0.07
+     - 3.4243
+     - rise -3.4 ns
+     - low, high
+     - 2.614
+     - 0
+     - 0, 1
+     - 1.397
+   * - 0.08
+     - 3.4246
+     - rise -3.1 ns
+     - low, high
+     - 2.613
+     - 0
+     - 0, 1
+     - 1.396
+   * - 0.09
+     - 3.4249
+     - rise -2.8 ns
+     - low, high
+     - 2.613
+     - 0
+     - 0, 1
+     - 1.396
+   * - 0.1
+     - 3.4253
+     - rise -2.4 ns
+     - low, high
+     - 2.613
+     - 0
+     - 0, 1
+     - 1.396
+   * - 0.15
+     - 3.4268
+     - rise -0.9 ns
+     - low, high
+     - 2.611
+     - 0
+     - 0, 1
+     - 1.394
+   * - 0.2
+     - 3.4284
+     - rise +0.7 ns
+     - high, high
+     - 2.609
+     - 0
+     - 0, 1
+     - 1.392
+   * - 1
+     - 3.4537
+     - rise +26 ns
+     - high, high
+     - 2.584
+     - 0
+     - 0, 1
+     - 1.367
+   * - 2
+     - 3.4854
+     - rise +58 ns
+     - high, high
+     - 2.553
+     - 0
+     - 0, 1
+     - 1.335
+   * - 3
+     - 3.5170
+     - rise +89 ns
+     - high, high
+     - 2.521
+     - 0
+     - 0, 1
+     - 1.304
+   * - 4
+     - 3.5486
+     - fall -6.1 ns
+     - high, high
+     - 2.489
+     - 0
+     - 0, 1
+     - 1.272
+   * - 4.02
+     - 3.5492
+     - fall -5.5 ns
+     - high, high
+     - 2.489
+     - 0
+     - 0, 1
+     - 1.271
+   * - 4.04
+     - 3.5499
+     - fall -4.8 ns
+     - high, high
+     - 2.488
+     - 0
+     - 0, 1
+     - 1.271
+   * - 4.06
+     - 3.5505
+     - fall -4.2 ns
+     - high, high
+     - 2.487
+     - 0
+     - 0, 1
+     - 1.270
+   * - 4.08
+     - 3.5511
+     - fall -3.6 ns
+     - high, high
+     - 2.487
+     - 0
+     - 0, 1
+     - 1.269
+   * - 4.1
+     - 3.5518
+     - fall -2.9 ns
+     - high, low
+     - 2.486
+     - 0
+     - 0, 0
+     - 1.269
+   * - 4.15
+     - 3.5533
+     - fall -1.4 ns
+     - high, low
+     - 2.485
+     - 0
+     - 0, 0
+     - 1.267
+   * - 4.2
+     - 3.5549
+     - fall +0.2 ns
+     - low, low
+     - 2.483
+     - 0
+     - 0, 0
+     - 1.266
+   * - 4.25
+     - 3.5565
+     - fall +1.8 ns
+     - low, low
+     - 2.481
+     - 0
+     - 0, 0
+     - 1.264
+   * - 5
+     - 3.5802
+     - fall +26 ns
+     - low, low
+     - 2.458
+     - 0
+     - 0, 0
+     - 1.240
+   * - 6
+     - 3.6119
+     - fall +57 ns
+     - low, low
+     - 2.426
+     - 0
+     - 0, 0
+     - 1.209
+   * - 7
+     - 3.6435
+     - fall +89 ns
+     - low, low
+     - 2.394
+     - 0
+     - 0, 0
+     - 1.177
+
+No runt appeared and no CLK rise came while READY was low. A stop up to 3.7 ns before a rise of
+raw_clk, or 3.6 ns before a fall, suppresses that edge. From 3.4 ns before a rise or 2.9 ns
+before a fall the comparator has decided, and the edge comes through whole. Where raw_clk is high
+at the time-out, the clock gate holds CLK high through the stop and READY falls first, so CLK
+falls 250 ns after READY, when phase_rst_b forces raw_clk low. This full-swing fall is the one CLK
+edge while READY is low.
+
+The stop's phase against CLKREF moves by about 32 ns a point, because raw_clk's period is close to
+CLKREF's, so points 0 to 7 cover one CLKREF period as well. The time-out is a CLKREF event that
+comes while raw_clk stands still, so its own phase against CLKREF decides only when it lands.
+
+Without a release (point 9, one period after point 1, ``hold=100u``) the time-out came 2.331 us
+after the stop, CLK made its one fall 250 ns later, and the macro stayed quiet to the end of the
+run at 9.5 us, through the bias wait and 2.2 us of RUN with phase_rst_b high. CI runs the bench
+timeout at tt, the phase of point 1 two periods earlier (stop at 2.9475 us, 26 ns after a rise):
+time-out 2.590 us after the stop, first correct edge 1.373 us after the release, no runt and no
+CLK rise while READY was low. The design and its remaining hazard are in the note "Watchdog
+time-out against the phase of raw_clk".

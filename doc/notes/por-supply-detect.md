@@ -1,0 +1,98 @@
+# Supply-detect reset
+
+mr_por holds por_b low while VDD is under its threshold, and for a short time after VDD comes
+back. por_b reaches the sequencer through the hook's buf_1 and clears every flop, so a ramp or a
+dip with EN tied high starts the sequencer from OFF.
+
+## Design
+
+- A res_high_po string of 12 MOhm ends in a diode-connected nfet_g5v0d10v5. A sense device of
+  the same kind, at 16 times the diode's current density, compares tap with the diode, so tap
+  must stand a PTAT step above the diode's VGS. The string ratio of three scales that step, and
+  the thick-oxide VGS (about 0.65 V at tt) falls with temperature about as fast as the scaled
+  step rises.
+- An nfet copy of the diode current feeds a pfet_01v8_lvt mirror, which gives the detector its
+  load (an eighth of the string current), the hysteresis current (a sixteenth, fed into tap once
+  VDD is good) and the delay current (a quarter).
+- Two inverters with lvt devices read det and drive the hysteresis switch and the delay node.
+  The delay node (8 fF) is cleared at once while VDD is low and charged by the delay current
+  once it is good, and two inverters give por_b.
+- The upper 8 MOhm lie over an n-well on VDD, so tap follows fast supply edges. A 50 fF MIM
+  capacitor holds pbias low at power-up, so that the mirrors settle from below within
+  nanoseconds (doc/notes/por-startup-default.md).
+
+Below about 0.6 V no gate switches and por_b follows VDD. The reset that counts is the low level
+that por_b holds from there until after VDD is good.
+
+## Flop state-loss level
+
+We held a sky130_fd_sc_hd__dfrtp_1 with each stored level against the other level on D, with CLK
+low and high, and dipped its supply to levels from 0 to 1.0 V in 0.05 V steps
+(`signoff sim signoff/moonrise.toml por_flop --at hold=100u`).
+
+| dip | slow | fast |
+|---|---|---|
+| 100 us hold, 0.1 us/V edges | lost at 0.15 V and below | lost at 0.15 V and below |
+| 1 us hold, 0.1 and 1 us/V edges (tt) | never lost, down to 0 V | |
+
+With a 1 us hold the flop keeps its state even at 0 V, because its nodes keep their charge. The
+100 us hold sets the static level, 0.15 V. We take 0.5 V as the lowest allowed falling threshold.
+
+## Threshold, hysteresis and current
+
+por_trip ramps VDD from 0 to the corner's VDD and back in 100 us each way, at the corner's
+temperature (`signoff sim signoff/moonrise.toml por_trip --corner C`, and `--at temp=125` and
+`--at temp=-40` for the crossings). The rising threshold is VDD at the release of por_b, so it
+includes the delay, about 0.01 V on this ramp. The current is taken at the corner's VDD with
+por_b released, and a buf_1 load on its own supply.
+
+| corner | rising (V) | falling (V) | hysteresis (V) | current (uA) |
+|---|---|---|---|---|
+| tt | 1.248 | 1.070 | 0.178 | 0.143 |
+| slow | 1.250 | 1.053 | 0.198 | 0.090 |
+| fast | 1.228 | 1.093 | 0.134 | 0.216 |
+| ss, 125 C, 1.62 V | 1.196 | 0.975 | 0.221 | 0.107 |
+| ff, -40 C, 1.98 V | 1.283 | 1.138 | 0.144 | 0.216 |
+
+The falling threshold stays at least 0.8 V above the flop's state-loss level, and the rising one
+at least 0.2 V under 1.5 V. In the macro the power bench at fast gave idd_pd = 1.447 uA, against
+1.277 uA with por_b tied high, so the reset adds 0.17 uA there.
+
+## Reset in the macro
+
+CI runs por_ramp (VDD from 0 in 1 us) and por_dip (1 us at 0 V, 0.1 us/V edges) with EN tied high
+at every corner. Times count from VDD above 90 %.
+
+| bench, corner | por_b held (us) | first correct edge (us) | READY (us) | runts | edges before READY |
+|---|---|---|---|---|---|
+| por_ramp, tt | 0.748 | 3.019 | 2.893 | 0 | 0 |
+| por_ramp, slow | 2.008 | 4.440 | 4.278 | 0 | 0 |
+| por_ramp, fast | 0.255 | 2.371 | 2.275 | 0 | 0 |
+| por_dip, tt | 0.542 | 2.827 | 2.701 | 0 | 0 |
+| por_dip, slow | 1.081 | 3.532 | 3.370 | 0 | 0 |
+| por_dip, fast | 0.360 | 2.395 | 2.299 | 0 | 0 |
+
+The hold is longest after the ramp at slow, because the string and the diode node settle from the
+ramp's end. On a fast fall the reset asserts early (at 1.48 V at tt, 1.05 V at fast), because tap
+follows VDD down before the diode does. At slow the detector cannot follow a 0.16 us fall, so
+por_b follows VDD down and back up, and asserts 6 ns after VDD is back, for 1.08 us.
+
+## The recover dip
+
+The falling threshold (0.98 to 1.14 V) lies above the recover bench's 0.8 V at every corner, and
+the flop's state-loss level (0.15 V) lies far below it. So a slow fall to 0.8 V asserts por_b,
+while a flop that is not reset would still keep its state there.
+
+In the recover bench's own dip (50 ns edges, 1 us at 0.8 V) por_b does not fire at any corner
+(`signoff sim signoff/moonrise.toml por_dip --at low=0.8 --at edge=0.05u`, fired = 0 at tt, slow
+and fast). At 0.8 V the thick-oxide diode leaves the string with a few nanoamperes, or none at
+slow, and det cannot move within the microsecond. The sequencer is restarted by bias_ok and the
+watchdog, as before, and the gates of the sequencer hardly switch at 0.8 V either. recover gave
+2.028, 2.200 and 1.879 us at tt, slow and fast, with no runt
+(`signoff sim signoff/moonrise.toml recover --corner C`), as it did with por_b tied high.
+
+This is the open weakness of the design: a dip shorter than about a microsecond that stays above
+about 0.5 V is not seen. A 1 us dip to 0 V is seen at every corner, because the reset then
+asserts when VDD comes back. Faster detection at low VDD needs either more string current or a
+detector whose load does not lose its bias when VDD falls (the 50 fF on pbias holds the load's
+gate while its source falls).

@@ -1,0 +1,82 @@
+# Supply row missed at fast: the first firing slows at low VDD
+
+The whole sign-off run gave 0.729 % for the supply row at fast (limit 0.5 %), with f falling as
+VDD rises (4.130, 4.100 and 4.081 MHz at 1.62, 1.80 and 1.98 V, code 60, 125 C), while f rises
+with VDD at tt and slow.
+
+Attempt 1, diagnosis only (the supply bench's deck at fast, run again with the core's nodes
+saved). The main term does not move: (mean VH - VL/2) over the phase-two slope of c1 stays
+within 0.06 % over the three levels, because VH, VL and Ic all move by about 2 % together. The
+comparator delays do move. td1, at the VL crossing near 0.14 V, is 8.91, 7.56 and 6.62 ns at
+1.62, 1.80 and 1.98 V, while td2, at VH near 0.59 V, stays at 7.2, 7.0 and 6.8 ns. So td2 - td1
+changes by 1.15 ns between 1.62 and 1.80 V, about 0.5 % of the half period. The DC sweep of the comparator at fast, 1.62 V
+(make review-cmp) holds its tail current within 3.6 % down to 0.10 V, so the tail stays
+biased; the likely cause is the small headroom of the pair and its load at the bottom of the
+range at 125 C, which a lower VDD shrinks further. That cause is not confirmed yet.
+
+Fix not made yet: the comparator needs more room at the low end at fast, for example a lower VGS
+in the mirror load (nfet_01v8_lvt or a wider device) or a higher VL, and then the supply, cancel
+and osc rows at every corner again. The row stays in signoff/pending.
+
+## Attempt 2: the cause confirmed, the comparator's load mended
+
+Operating point of mr_cmp alone (ff models, 125 C, inputs at 0.14 V, tail fed by a 2.5 uA
+diode as in the bias block): the regular-vt mirror load sat at 0.60 V, so the input pair's
+drain was only 0.12 V below its source at 1.62 V and 0.15 V at 1.98 V, against a saturation
+voltage of about 0.2 V. The pair ran in triode at VL, and its VSD moved with VDD through the
+body effect of the n-well on VDD. That is the cause. A ramp bench of the comparator alone at the
+same corner (2Ic/C ramp through 0.14 V, Ic/C ramp through 0.6 V, delays to the buffered
+output) gave:
+
+| comparator | td1 at 1.62 / 1.98 V (ns) | td2 at 1.62 / 1.98 V (ns) | td2 - td1 moves |
+|---|---|---|---|
+| regular-vt load and gain nfet | 10.39 / 7.83 | 7.82 / 7.69 | 2.42 ns |
+| lvt load, regular gain nfet | 13.78 / 10.08 | 8.71 / 8.54 | 3.54 ns |
+| lvt load and lvt gain nfet | 5.90 / 5.73 | 7.11 / 7.00 | 0.06 ns |
+| lvt load, body on the tail | no firing at VL | | |
+
+The lvt load alone moved the balance point of o1 under the gain nfet's threshold, so the gain
+nfet is lvt too, at the load's current density. mr_cmp now has that pair of changes. The
+whole macro then gave (supply bench, schematic core, one run each):
+
+| corner | f at 1.62 / 1.80 / 1.98 V (MHz) | dev |
+|---|---|---|
+| fast, code 60 | 4.0087 / 4.0187 / 4.0253 | 0.25 % |
+| tt, code 31 | 3.9824 / 3.9954 / 4.0043 | 0.33 % |
+
+f now rises with VDD at every corner. The paths bench (`make review-paths`, whole macro at
+code 32, side A, one transient for each supply) took the rest apart at fast:
+
+| part (ns) | 1.62 V | 1.98 V |
+|---|---|---|
+| td1, VL crossing to the comparator's output | 5.350 | 5.025 |
+| tlog1, firing to leg B off (buffer, ph1 flop, nor2) | 0.431 | 0.319 |
+| td2, VH crossing to the output | 6.347 | 6.069 |
+| tlog2, firing to c2's release (buffer, done flop, latch, delay cell, nand, or) | 1.023 | 0.751 |
+| start of c1 at its release (mV) | 12.5 | 13.8 |
+
+(td2 + tlog2) - (td1 + tlog1) falls 0.11 ns over the supply range, and the start voltage, which
+the period loses as C Vstart / 2Ic, rises by 1.3 mV (0.2 ns). Both make f rise with VDD.
+
+- The discharge switches went from W=1 to W=3, to cut the start voltage that both legs'
+  current leaves across them. Measured at the middle of the release edge it fell only from
+  12.5 to 10.3 mV at fast, 1.62 V, because the wider gate also releases more slowly.
+- Leg B now leaves the capacitor through a replica of the release path's cells (inverter, nand,
+  delay cell, buffer), so tlog1 grows with the same cells. At fast this moved tlog2 - tlog1 by
+  0.09 ns over the supply range instead of 0.16 ns.
+
+With both, the supply bench gave 0.297 % at tt (3.9778 / 3.9896 / 3.9988 MHz, code 31) and
+0.182 % at fast (4.0112 / 4.0185 / 4.0236 MHz, code 60) on the schematic core. On the
+extracted core slow gave 0.581 % (3.9631 / 3.9863 / 3.9950 MHz, code 5), missed. The paths
+bench at slow with the extracted core showed why: tlog2 - tlog1 falls from 0.93 to 0.54 ns and
+td2 - td1 from 2.29 to 2.02 ns between 1.62 and 1.98 V, 0.66 ns of a 163 ns half.
+
+A longer replica (adding a nand and an or to the leg B path) balanced the logic at fast, but
+the slow deck at 1.62 V then failed its operating point and crawled (over 25 CPU-minutes for
+6 us), so it was taken out again; the circuit keeps the shorter replica.
+
+The extracted core also shows a second start-voltage term: when a capacitor is released, it
+rises about 50 mV in 2 ns, three times its ramp rate, because leg A still joins it to the
+other capacitor, which is not yet empty (sa2 stays on until raw_d falls while dis2 has only
+just turned on). This charge moves with VDD and temperature, and the next attempt is to empty
+the old capacitor before leg A joins them. The supply row stays in signoff/pending.
