@@ -90,13 +90,13 @@ proc run_deck {name} {
     return $text
 }
 
-# The macro with EN rising at 0.3 us and TRIM at code; extra is more instance text.
+# The macro with EN rising at 0.1 us and TRIM at code; extra is more instance text.
 proc macro_netlist {code {vdd_source ""} {extra ""}} {
     if {$vdd_source eq ""} {
         set vdd_source "vvdd vdd 0 {vdd}"
     }
     return [join [list ".param code=$code tref=250n tref_delay=37n" $vdd_source \
-        "ven en_src 0 pwl(0 0 0.3u 0 0.301u {vdd})" "ren en_src en 1k" \
+        "ven en_src 0 pwl(0 0 0.1u 0 0.101u {vdd})" "ren en_src en 1k" \
         "xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc $extra"] \n]
 }
 
@@ -263,8 +263,8 @@ proc session_upsets {vdd t_ready t_change f_before f_after} {
 }
 
 # FREQUENCY OF ONE RUN
-# The macro at a code, from READY for 10 periods; temp and extra as for write_deck and macro_netlist.
-set ::periods 10
+# The macro at a code, from READY for 6 periods; temp and extra as for write_deck and macro_netlist.
+set ::periods 6
 set ::settle 0.1e-6
 
 proc macro_mhz {name code {temp ""} {extra ""}} {
@@ -320,12 +320,12 @@ proc pick_code {f32 {target 4.0}} {
 }
 
 # f(32) at 27 C and the corner's supply, then the code for 4.00 MHz, set in the same transient.
-# f(32) only picks the code, so 4 periods do; a code step is 0.9 %. TRIM then moves while the
-# macro runs: the taps settle for 0.4 us, then f(code) is measured over 10 periods, and
+# f(32) only picks the code, so 3 periods do; a code step is 0.9 %. TRIM then moves while the
+# macro runs: the taps settle for 0.3 us, then f(code) is measured over 6 periods, and
 # runts or a READY fall anywhere after READY are printed, since the change must cause neither.
 # Returns the code and f(code) in MHz.
-set ::trim_settle 0.4e-6
-set ::pick_periods 4
+set ::trim_settle 0.3e-6
+set ::pick_periods 3
 
 proc trim_step {} {
     set vdd $::env(SIGNOFF_VDD)

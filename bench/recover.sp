@@ -13,7 +13,7 @@ xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 
 .control
 save v(clk) v(ready) v(vdd) v(xdut.cmp1) v(xdut.cmp2) v(xdut.bias_ok)
-tran 0.1n 9.5u 0 0.6n
+tran 0.1n 9.0u 0 0.6n
 set wr_vecnames
 set wr_singlescale
 wrdata recover.txt v(clk) v(ready) v(vdd) v(xdut.cmp1) v(xdut.cmp2) v(xdut.bias_ok)

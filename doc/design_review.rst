@@ -281,8 +281,9 @@ its open weakness are in doc/notes/por-supply-detect.md.
      - Run
      - Result
    * - State-loss level of a sky130_fd_sc_hd__dfrtp_1 (100 us dips)
-     - ``signoff sim signoff/moonrise.toml por_flop --corner slow,fast --at hold=100u``
-     - Lost at 0.15 V and below at slow and fast, kept from 0.2 V up.
+     - ``make review-por`` (por_flop at slow and fast, 100 us holds, 0.1 and 1 us/V edges)
+     - Lost at 0.15 V and below at fast, kept from 0.2 V up. At slow the state was kept at
+       every level, a result that depends on the integration (see the note).
    * - Threshold, hysteresis and current
      - ``signoff sim signoff/moonrise.toml por_trip --corner tt,slow,fast``
      - Rising 1.248, 1.250 and 1.228 V, falling 1.070, 1.053 and 1.093 V, 0.143, 0.090 and
@@ -300,21 +301,30 @@ its open weakness are in doc/notes/por-supply-detect.md.
      - ``signoff sim signoff/moonrise.toml por_dip --at low=0.8 --at edge=0.05u``; recover
      - por_b does not fire at any corner, although the falling threshold lies above 0.8 V,
        because the detector has almost no current at 0.8 V. recover: 2.028, 2.200 and 1.879 us,
-       no runt. Open.
+       no runt, as with por_b tied high.
    * - idd_pd with the reset
      - power at fast
      - 1.447 uA (1.277 uA with por_b tied high).
+   * - Dips to 0.4 and 1.0 V (0.1 and 1 us/V), to 0 V (1 us/V), and a 100 us ramp
+     - ``make review-por`` at tt, slow and fast
+     - No runt and no CLK edge before READY in any case, first correct edge within 3.1 us of VDD
+       back above 90 %. por_b fired only in the dip to 0.4 V with fast edges at tt and fast, and
+       in the slow-edge dips to 0.4 and 0 V at fast, so 1 us dips are mostly missed. In the
+       100 us ramps at tt and fast READY fell at 1.67 and 1.63 V with por_b released and did not
+       come back within 13 and 24 us, a fault outside mr_por. Both open.
 
 Time-out phase sweep
 --------------------
 
 The oscillator is stopped by a bench pfet that holds the comparator tail line vbp_t at VDD for
 3.1 us, so the watchdog resets the macro while raw_clk stands still, and the bias wait that
-follows the reset ends after the release. Point p stops at 3.4216 us plus p/8 of a 253 ns raw_clk
-period, and the edges of raw_clk near the stops are a rise at 3.4277 us and a fall at 3.5547 us.
-The figures come from ``make review-timeout`` at tt (bench timeout_points, TRIM 32). Runts count
-whole CLK pulses under 40 % of the period or short of full swing over the whole run, and CLK rises
-before the first READY. The last column is taken from the release.
+follows the reset ends after the release. The deck runs to 3.2 us, predicts the next rise of
+raw_clk from the last two, and point p stops p/8 of a period after a moment 6 ns before that rise.
+The figures come from ``make review-timeout`` at tt (bench timeout_points, TRIM 32, the drawn
+core extracted). The period was 228.9 ns, and the edges of raw_clk near the stops were a rise at
+3.3036 us and a fall at 3.4186 us. Runts count whole CLK pulses under 40 % of the period or short
+of full swing over the whole run, and CLK rises before the first READY. The last column is taken
+from the release.
 
 .. list-table::
    :header-rows: 1
@@ -329,213 +339,213 @@ before the first READY. The last column is taken from the release.
      - CLK rises, falls while READY is low
      - First correct edge after the release (us)
    * - 0
-     - 3.4221
+     - 3.2980
      - rise -5.6 ns
      - low, low
-     - 2.116
+     - 2.240
      - 0
      - 0, 0
-     - 0.897
+     - 0.978
    * - 0.05
-     - 3.4237
-     - rise -4.0 ns
+     - 3.2994
+     - rise -4.2 ns
      - low, low
-     - 2.114
+     - 2.238
      - 0
      - 0, 0
-     - 0.896
+     - 0.976
    * - 0.06
-     - 3.4240
-     - rise -3.7 ns
-     - low, low
-     - 2.114
+     - 3.2997
+     - rise -3.9 ns
+     - low, high
+     - 2.738
      - 0
-     - 0, 0
-     - 0.895
+     - 0, 1
+     - 1.478
    * - 0.07
-     - 3.4243
-     - rise -3.4 ns
+     - 3.3000
+     - rise -3.6 ns
      - low, high
-     - 2.614
+     - 2.738
      - 0
      - 0, 1
-     - 1.397
+     - 1.477
    * - 0.08
-     - 3.4246
-     - rise -3.1 ns
+     - 3.3003
+     - rise -3.3 ns
      - low, high
-     - 2.613
+     - 2.738
      - 0
      - 0, 1
-     - 1.396
+     - 1.477
    * - 0.09
-     - 3.4249
+     - 3.3006
+     - rise -3.0 ns
+     - low, high
+     - 2.737
+     - 0
+     - 0, 1
+     - 1.477
+   * - 0.1
+     - 3.3008
      - rise -2.8 ns
      - low, high
-     - 2.613
+     - 2.737
      - 0
      - 0, 1
-     - 1.396
-   * - 0.1
-     - 3.4253
-     - rise -2.4 ns
-     - low, high
-     - 2.613
-     - 0
-     - 0, 1
-     - 1.396
+     - 1.476
    * - 0.15
-     - 3.4268
-     - rise -0.9 ns
+     - 3.3023
+     - rise -1.3 ns
      - low, high
-     - 2.611
+     - 2.736
+     - 0
+     - 0, 1
+     - 1.475
+   * - 0.2
+     - 3.3037
+     - rise +0.1 ns
+     - high, high
+     - 2.734
+     - 0
+     - 0, 1
+     - 1.474
+   * - 1
+     - 3.3265
+     - rise +23 ns
+     - high, high
+     - 2.711
+     - 0
+     - 0, 1
+     - 1.451
+   * - 2
+     - 3.3551
+     - rise +52 ns
+     - high, high
+     - 2.683
+     - 0
+     - 0, 1
+     - 1.422
+   * - 3
+     - 3.3836
+     - rise +80 ns
+     - high, high
+     - 2.654
      - 0
      - 0, 1
      - 1.394
-   * - 0.2
-     - 3.4284
-     - rise +0.7 ns
-     - high, high
-     - 2.609
-     - 0
-     - 0, 1
-     - 1.392
-   * - 1
-     - 3.4537
-     - rise +26 ns
-     - high, high
-     - 2.584
-     - 0
-     - 0, 1
-     - 1.367
-   * - 2
-     - 3.4854
-     - rise +58 ns
-     - high, high
-     - 2.553
-     - 0
-     - 0, 1
-     - 1.335
-   * - 3
-     - 3.5170
-     - rise +89 ns
-     - high, high
-     - 2.521
-     - 0
-     - 0, 1
-     - 1.304
    * - 4
-     - 3.5486
-     - fall -6.1 ns
+     - 3.4122
+     - fall -6.4 ns
      - high, high
-     - 2.489
+     - 2.626
      - 0
      - 0, 1
-     - 1.272
+     - 1.365
    * - 4.02
-     - 3.5492
-     - fall -5.5 ns
+     - 3.4127
+     - fall -5.9 ns
      - high, high
-     - 2.489
+     - 2.625
      - 0
      - 0, 1
-     - 1.271
+     - 1.364
    * - 4.04
-     - 3.5499
-     - fall -4.8 ns
+     - 3.4133
+     - fall -5.3 ns
      - high, high
-     - 2.488
+     - 2.624
      - 0
      - 0, 1
-     - 1.271
+     - 1.364
    * - 4.06
-     - 3.5505
-     - fall -4.2 ns
+     - 3.4139
+     - fall -4.7 ns
      - high, high
-     - 2.487
+     - 2.624
      - 0
      - 0, 1
-     - 1.270
+     - 1.363
    * - 4.08
-     - 3.5511
-     - fall -3.6 ns
+     - 3.4145
+     - fall -4.1 ns
      - high, high
-     - 2.487
+     - 2.623
      - 0
      - 0, 1
-     - 1.269
+     - 1.363
    * - 4.1
-     - 3.5518
-     - fall -2.9 ns
+     - 3.4150
+     - fall -3.6 ns
      - high, low
-     - 2.486
+     - 2.623
      - 0
      - 0, 0
-     - 1.269
+     - 1.362
    * - 4.15
-     - 3.5533
-     - fall -1.4 ns
+     - 3.4165
+     - fall -2.1 ns
      - high, low
-     - 2.485
+     - 2.621
      - 0
      - 0, 0
-     - 1.267
+     - 1.361
    * - 4.2
-     - 3.5549
-     - fall +0.2 ns
-     - low, low
-     - 2.483
+     - 3.4179
+     - fall -0.7 ns
+     - high, low
+     - 2.620
      - 0
      - 0, 0
-     - 1.266
+     - 1.359
    * - 4.25
-     - 3.5565
-     - fall +1.8 ns
+     - 3.4193
+     - fall +0.7 ns
      - low, low
-     - 2.481
+     - 2.619
      - 0
      - 0, 0
-     - 1.264
+     - 1.358
    * - 5
-     - 3.5802
-     - fall +26 ns
+     - 3.4407
+     - fall +22 ns
      - low, low
-     - 2.458
+     - 2.597
      - 0
      - 0, 0
-     - 1.240
+     - 1.336
    * - 6
-     - 3.6119
-     - fall +57 ns
+     - 3.4693
+     - fall +51 ns
      - low, low
-     - 2.426
+     - 2.569
      - 0
      - 0, 0
-     - 1.209
+     - 1.308
    * - 7
-     - 3.6435
-     - fall +89 ns
+     - 3.4978
+     - fall +79 ns
      - low, low
-     - 2.394
+     - 2.540
      - 0
      - 0, 0
-     - 1.177
+     - 1.279
 
-No runt appeared and no CLK rise came while READY was low. A stop up to 3.7 ns before a rise of
-raw_clk, or 3.6 ns before a fall, suppresses that edge. From 3.4 ns before a rise or 2.9 ns
+No runt appeared and no CLK rise came while READY was low. A stop up to 4.2 ns before a rise of
+raw_clk, or 4.1 ns before a fall, suppresses that edge. From 3.9 ns before a rise or 3.6 ns
 before a fall the comparator has decided, and the edge comes through whole. Where raw_clk is high
 at the time-out, the clock gate holds CLK high through the stop and READY falls first, so CLK
 falls 250 ns after READY, when phase_rst_b forces raw_clk low. This full-swing fall is the one CLK
 edge while READY is low.
 
-The stop's phase against CLKREF moves by about 32 ns a point, because raw_clk's period is close to
-CLKREF's, so points 0 to 7 cover one CLKREF period as well. The time-out is a CLKREF event that
-comes while raw_clk stands still, so its own phase against CLKREF decides only when it lands.
+The time-out is a CLKREF event that comes while raw_clk stands still, so its own phase against
+CLKREF decides only when it lands. The stops of points 0 to 7 lie 11, 40, 68, 97, 125, 154, 182
+and 211 ns after a CLKREF source edge, which leaves one gap of 50 ns in the CLKREF period.
 
-Without a release (point 9, one period after point 1, ``hold=100u``) the time-out came 2.331 us
+Without a release (point 9, one period after point 1, ``hold=100u``) the time-out came 2.483 us
 after the stop, CLK made its one fall 250 ns later, and the macro stayed quiet to the end of the
 run at 9.5 us, through the bias wait and 2.2 us of RUN with phase_rst_b high. CI runs the bench
-timeout at tt, the phase of point 1 two periods earlier (stop at 2.9475 us, 26 ns after a rise):
-time-out 2.590 us after the stop, first correct edge 1.373 us after the release, no runt and no
+timeout at tt, the phase of point 1 two periods earlier (stop at 2.8693 us, 22.6 ns after a rise):
+time-out 2.669 us after the stop, first correct edge 1.408 us after the release, no runt and no
 CLK rise while READY was low. The design and its remaining hazard are in the note "Watchdog
 time-out against the phase of raw_clk".

@@ -28,15 +28,20 @@ that por_b holds from there until after VDD is good.
 
 We held a sky130_fd_sc_hd__dfrtp_1 with each stored level against the other level on D, with CLK
 low and high, and dipped its supply to levels from 0 to 1.0 V in 0.05 V steps
-(`signoff sim signoff/moonrise.toml por_flop --at hold=100u`).
+(`signoff sim signoff/moonrise.toml por_flop --corner slow,fast --at hold=100u --at edge=0.1u,1u`,
+run by `make review-por`).
 
 | dip | slow | fast |
 |---|---|---|
-| 100 us hold, 0.1 us/V edges | lost at 0.15 V and below | lost at 0.15 V and below |
-| 1 us hold, 0.1 and 1 us/V edges (tt) | never lost, down to 0 V | |
+| 100 us hold, 0.1 us/V edges | kept at every level | lost at 0.15 V and below |
+| 100 us hold, 1 us/V edges | kept at every level | lost at 0.15 V and below |
+| 1 us hold, 0.1 and 1 us/V edges (tt) | | kept at every level, down to 0 V |
 
-With a 1 us hold the flop keeps its state even at 0 V, because its nodes keep their charge. The
-100 us hold sets the static level, 0.15 V. We take 0.5 V as the lowest allowed falling threshold.
+At -40 C the nodes keep their charge for far longer than 100 us. An earlier run of the same bench
+at slow, with a 4 ns maximum step and without Gear, lost the state at 0, 0.1 and 0.15 V but not
+at 0.05 V, so the slow result depends on the integration and we do not rely on it. We take
+0.15 V, the fast result, as the state-loss level, and 0.5 V as the lowest allowed falling
+threshold.
 
 ## Threshold, hysteresis and current
 
@@ -91,8 +96,35 @@ watchdog, as before, and the gates of the sequencer hardly switch at 0.8 V eithe
 2.028, 2.200 and 1.879 us at tt, slow and fast, with no runt
 (`signoff sim signoff/moonrise.toml recover --corner C`), as it did with por_b tied high.
 
-This is the open weakness of the design: a dip shorter than about a microsecond that stays above
-about 0.5 V is not seen. A 1 us dip to 0 V is seen at every corner, because the reset then
-asserts when VDD comes back. Faster detection at low VDD needs either more string current or a
-detector whose load does not lose its bias when VDD falls (the 50 fF on pbias holds the load's
-gate while its source falls).
+## Review runs
+
+`make review-por` runs the cases that CI leaves out, once, at tt, slow and fast. The dips last
+1 us at their low level. "Fired" tells whether por_b was asserted, and the times count from VDD
+back above 90 %.
+
+| case | tt | slow | fast |
+|---|---|---|---|
+| dip to 0.4 V, 0.1 us/V | fired, held 0.44 us, edge 2.65 us | not fired, edge 2.09 us | fired, held 0.26 us, edge 2.48 us |
+| dip to 1.0 V, 0.1 us/V | not fired, edge 1.53 us | not fired, edge 1.53 us | not fired, edge 0.11 us |
+| dip to 0.4 V, 1 us/V | not fired, edge 1.25 us | not fired, edge 3.06 us | fired at 1.12 V, edge 2.06 us |
+| dip to 1.0 V, 1 us/V | not fired, edge 0.69 us | not fired, edge 1.02 us | not fired, edge 0.20 us |
+| dip to 0 V, 1 us/V | not fired, edge 1.46 us | not fired, edge 1.98 us | fired at 0.71 V, edge 2.26 us |
+| VDD from 0 in 100 us | READY lost at 93.0 us (1.67 V), not back by 106 us | released at 1.25 V, edge 0.05 us | READY lost at 82.3 us (1.63 V), not back by 106 us |
+
+No case had a runt or a CLK edge before READY. In the 100 us ramps at tt and fast, por_b was
+released at 1.25 and 1.23 V and READY rose 2.4 and 1.9 us later. The clock then ran until READY
+fell at 1.67 and 1.63 V, with por_b still high, and the sequencer did not bring it back within
+the remaining 13 and 24 us. The cause lies outside mr_por and is not found yet (the run saved
+CLK, READY, VDD and por_b only).
+
+## Open weakness
+
+The detector reacts within microseconds only while VDD stays near its threshold, because its
+load has a few nanoamperes there. A 1 us dip that stays above about 0.5 V is not seen, and at tt
+and slow even a dip to 0 V is missed when its edges take 1 us/V. In the CI dip (0.1 us/V to 0 V)
+and after a ramp the reset comes from the return edge and the slow rise through the threshold.
+Faster detection at low VDD needs either more string current or a detector whose load keeps its
+bias while VDD falls (the 50 fF on pbias holds the load's gate while its source falls). The flops
+keep their state down to 0.15 V for 100 us, and through 1 us even at 0 V, and in every missed
+case the sequencer was restarted by bias_ok and the watchdog, with the first correct edge within
+3.1 us.
