@@ -23,31 +23,29 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
 
 ## Results
 
-All figures below are from one whole run of `signoff run signoff/moonrise.toml` on a clean clone of commit 63408c7, as CI runs it (`bash .ci/run`; 54 minutes on 8 cores shared with other runs, 40 minutes alone in a second run of commit ff1e64d). Each comes from the bench named in its row, on transistor-level schematics with estimated wire loads; the core is not drawn yet, so none is from an extracted layout. The trimmed rows (supply, temp, cancel) use the code that the trim step picks from f(32) at 27 C and the ladder's designed tap ratios, because the real-number model is not built yet.
+All figures below are from one whole run of `bash .ci/run` on a clean clone of commit d64ddbe
+(2260 s wall on 8 cores, 198.5 CPU-minutes of user and system time). Every macro-level row runs
+with the drawn and extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt at
+3.969 MHz); the bias, phase control, supply-detect reset and pin cells are schematics with
+estimated wire loads. The trimmed rows use the code that the trim step picks from f(32) at 27 C
+and the ladder's designed tap ratios, because the real-number model is not built yet.
 
-| row | limit | tt | slow | fast | bench | status |
-|---|---|---|---|---|---|---|
-| osc_freq_tt: f at TRIM 32 (MHz) | 3.8 to 4.2 at tt | 3.929 | 3.031 | 5.227 | osc | met |
-| osc_halves: clean halves after READY | at least 40 | 61 | 46 | 83 | osc | met |
-| osc_bad: bad halves after READY | 0 | 0 | 0 | 0 | osc | met |
-| supply: largest deviation, 1.62 to 1.98 V (%) | 0.5 | 0.323 | 0.483 | 0.729 | supply | missed at fast |
-| temp: largest deviation, -40 to 125 C (%) | 2.0 (stretch 1.0) | 0.972 | 1.827 | 0.416 | temp | met, stretch missed at slow |
-| cancel: shift at half comparator bias (%) | 1.0 | 0.415 | 0.450 | | cancel | met |
-| trim rows (model sweep, model-chosen code, agreement) | | | | | trim | open: no model yet |
-| wake: EN to first correct edge (us) | 3.0 | 2.173 | 2.362 | 2.015 | wake | met |
-| wake_runts | 0 | 0 | 0 | 0 | wake | met |
-| recover: VDD back to first correct edge (us) | 6.0 | 2.032 | 2.222 | 1.874 | recover | met |
-| recover_runts | 0 | 0 | 0 | 0 | recover | met |
-| idd_active (uA) | 90 at tt | 66.7 | | | power | met |
-| idd_pd (uA) | 2.0 at fast | | | 1.277 | power | met |
-| bias_start (us) | 1.0 | 0.145 | 0.596 | 0.451 | bias | met |
-| bias_loop | 0.8 | 0.460 | 0.460 | 0.461 | bias | met |
-| duty (%), stretch | 47 to 53 | 50.31 | 50.35 | 50.23 | osc | met |
-| sequencer bench, reset test and flow | | | | | seq, flow | open: not built yet |
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.969 | | | met |
+| osc_halves | at least 40 | 62 | 47 | 82 | met |
+| supply (%) | 0.5 | 0.349 | 0.581 | 0.157 | missed at slow |
+| temp (%) | 2.0 (stretch 1.0) | 0.476 | 0.251 | 0.838 | met, stretch met |
+| cancel (%) | 1.0 | 0.472 | 0.692 | | met |
+| wake (us) | 3.0 | 2.161 | 2.310 | 2.023 | met |
+| recover (us) | 6.0 | 2.021 | 2.172 | 1.882 | met |
+| idd_active (uA) | 90 at tt | 69.07 | | | met |
+| idd_pd (uA) | 2.0 at fast | | | 1.447 | met |
+| duty (%), stretch | 47 to 53 | 50.22 | 50.12 | 50.21 | met |
+| trim, model, sequencer bench and flow rows | | | | | open: not built yet |
 
-With the designed-ratio trim, the trim bench gave 3.999 MHz at tt, 4.090 MHz at slow and 4.068 MHz at fast (trim.f_designed_mhz), and 3.987 to 4.007 MHz for the five mismatch samples at tt.
-
-The rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list at the end of every run.
+The rows that are not met, and every part not built yet, are listed in signoff/pending with
+their best figure and reason. CI prints that list at the end of every run.
 
 ## Pins
 
@@ -64,7 +62,7 @@ The rows that are not met, and every part not built yet, are listed in signoff/p
 
 On a fresh machine of this kind (Debian with the SKY130 kit, ngspice, Verilator, Yosys and OpenSTA installed), `bash .ci/run` installs the remaining packages and runs the tests. Then:
 
-- `make sim` runs the main job: the macro at typical, which prints the frequency, duty and active current, and writes build/sim/osc_tt.png with CLK and the two capacitor ramps (it needs gnuplot, from the Debian package gnuplot-nox).
+- `make sim` runs the main job: the osc and power benches of the macro at typical side by side (about 5 minutes), then prints the frequency, duty, clean halves, READY time and active current with their units, and writes build/sim/osc_tt.png with CLK and the two capacitor ramps. `bash .ci/run` installs gnuplot-nox, which the plot needs, and `make test` runs the same printing and plotting on the sign-off run's osc and power runs.
 - `make test` passes the tests, as CI runs them: the measurement tests, then `signoff run` on every configuration in signoff/, then the list of open rows.
 - `make bench BENCH=wake CORNER=slow` runs one bench at one corner while designing.
 
@@ -75,6 +73,7 @@ The project needs `signoff`, the sign-off tool installed on these machines. Its 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block; mr_ladder.spice is generated by spice/gen_ladder.tcl |
+| layout/ | the Magic Tcl scripts of the drawn core, one per block and one that places and wires them (`make layout`) |
 | rtl/ | the sequencer (mr_seq.sv), its d_cosim wrapper and its power script |
 | bench/ | ngspice decks and Tcl command benches, one per bench of the limits |
 | meas/ | the Tcl period, duty and half-period measurement |
