@@ -12,13 +12,13 @@ xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 
 .control
 save v(ready) v(xdut.cmp1) v(xdut.raw_clk) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.ref1)
-+ v(xdut.xphase.k1) v(xdut.xphase.ph1) v(xdut.xphase.done1) v(xdut.xphase.raw_d)
++ v(xdut.xphase.k1) v(xdut.xphase.ph1) v(xdut.xphase.done1)
 + v(xdut.sb1) v(xdut.dis1) v(xdut.dis2)
 tran 0.1n 6u 0 0.6n
 set wr_vecnames
 set wr_singlescale
 wrdata paths.txt v(ready) v(xdut.cmp1) v(xdut.raw_clk) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.ref1)
-+ v(xdut.xphase.k1) v(xdut.xphase.ph1) v(xdut.xphase.done1) v(xdut.xphase.raw_d)
++ v(xdut.xphase.k1) v(xdut.xphase.ph1) v(xdut.xphase.done1)
 + v(xdut.sb1) v(xdut.dis1) v(xdut.dis2)
 .endc
 .end

@@ -8,7 +8,7 @@ source [file join $here pulses.tcl]
 set file [file join $::env(SIGNOFF_DIR) paths.txt]
 set vdd $::env(SIGNOFF_VDD)
 set names {xdut.cmp1 xdut.raw_clk xdut.xcore.c1 xdut.xcore.c2 xdut.xcore.ref1 xdut.xphase.k1
-    xdut.xphase.ph1 xdut.xphase.done1 xdut.xphase.raw_d xdut.sb1 xdut.dis1 xdut.dis2}
+    xdut.xphase.ph1 xdut.xphase.done1 xdut.sb1 xdut.dis1 xdut.dis2}
 lassign [::clockmeas::read_wave $file $names] times columns
 foreach name $names column $columns {
     set wave($name) $column
@@ -47,13 +47,12 @@ set ph1_rises [edges_of xdut.xphase.ph1 1]
 set sb1_falls [edges_of xdut.sb1 0]
 set done_rises [edges_of xdut.xphase.done1 1]
 set raw_rises [edges_of xdut.raw_clk 1]
-set rawd_rises [edges_of xdut.xphase.raw_d 1]
 set dis2_falls [edges_of xdut.dis2 0]
 set dis1_falls [edges_of xdut.dis1 0]
 
 # Each side-A half: first crossing (VL), its firing and leg B's release, second crossing (VH),
 # its firing and the release of c2
-foreach key {td1 buf1 flop1 gate1 tlog1 td2 buf2 flop2 latch2 delay2 gate2 tlog2 vstart1 vstart2} { set sum($key) {} }
+foreach key {td1 buf1 flop1 gate1 tlog1 td2 buf2 flop2 latch2 release2 tlog2 vstart1 vstart2} { set sum($key) {} }
 set count 0
 # The last crossing before a firing counts, because the charge that a fresh capacitor takes at
 # its release can carry it through VL and back.
@@ -79,9 +78,8 @@ foreach f1 $vl_firings {
     set k2 [next_after $k_rises $f2]
     set d2 [next_after $done_rises $k2]
     set r2 [next_after $raw_rises $d2]
-    set rd [next_after $rawd_rises $r2]
     set x2 [next_after $dis2_falls $r2]
-    if {"" in [list $f2 $k1 $p1 $s1 $k2 $d2 $r2 $rd $x2]} break
+    if {"" in [list $f2 $k1 $p1 $s1 $k2 $d2 $r2 $x2]} break
     lappend sum(td1) [expr {$f1 - $t_vl}]
     lappend sum(buf1) [expr {$k1 - $f1}]
     lappend sum(flop1) [expr {$p1 - $k1}]
@@ -91,8 +89,7 @@ foreach f1 $vl_firings {
     lappend sum(buf2) [expr {$k2 - $f2}]
     lappend sum(flop2) [expr {$d2 - $k2}]
     lappend sum(latch2) [expr {$r2 - $d2}]
-    lappend sum(delay2) [expr {$rd - $r2}]
-    lappend sum(gate2) [expr {$x2 - $rd}]
+    lappend sum(release2) [expr {$x2 - $r2}]
     lappend sum(tlog2) [expr {$x2 - $f2}]
     incr count
 }
@@ -100,7 +97,7 @@ if {$count < 4} {
     puts stderr "error: only $count whole side-A halves after READY in $file"
     exit 1
 }
-foreach key {td1 buf1 flop1 gate1 tlog1 td2 buf2 flop2 latch2 delay2 gate2 tlog2} {
+foreach key {td1 buf1 flop1 gate1 tlog1 td2 buf2 flop2 latch2 release2 tlog2} {
     set total 0.0
     foreach value $sum($key) { set total [expr {$total + $value}] }
     puts [format "%s_ns = %.4f" $key [expr {1e9 * $total / [llength $sum($key)]}]]

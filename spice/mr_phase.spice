@@ -28,27 +28,33 @@ xlq set_b raw_b VSS VSS VDD VDD raw_clk sky130_fd_sc_hd__nand2_1
 xlqb clr_b raw_clk VSS VSS VDD VDD raw_b sky130_fd_sc_hd__nand2_1
 
 * LEG A STEERING AND DISCHARGE
-* Make before break: the new capacitor takes leg A while its discharge switch still holds it,
-* so the leg's own node starts from 0 V, and only then is the capacitor released.
-xdly raw_clk VSS VSS VDD VDD raw_d sky130_fd_sc_hd__dlygate4sd1_1
-xsa1 raw_clk raw_d VSS VSS VDD VDD sa1 sky130_fd_sc_hd__nand2_1
-xsa2 raw_clk raw_d VSS VSS VDD VDD sa2 sky130_fd_sc_hd__or2_1
-xdis1 raw_clk raw_d prst VSS VSS VDD VDD dis1 sky130_fd_sc_hd__or3_1
+* Leg A follows the latch's two outputs, which switch one after the other, so it moves to the
+* new capacitor before it leaves the old one, and the old capacitor is never joined to the new
+* one while it empties. Each capacitor is held empty until leg A has left the other one, so the
+* new one takes leg A from 0 V. Both releases go through the same three cells (nand, buf, or2).
+xsa1 raw_b VSS VSS VDD VDD sa1 sky130_fd_sc_hd__buf_1
+xsa2 raw_clk VSS VSS VDD VDD sa2 sky130_fd_sc_hd__buf_1
+xdis1 sa2 prst VSS VSS VDD VDD dis1 sky130_fd_sc_hd__or2_1
 xdis2 sa1 prst VSS VSS VDD VDD dis2 sky130_fd_sc_hd__or2_1
 
 * LEG B STEERING
 * Leg B charges only in phase one, and runs into VSS otherwise. It leaves the capacitor through
-* a replica of the release path behind the second pulse (inverter, nand, delay cell, buffer),
-* so that both logic delays of a half move alike with VDD and temperature.
+* a chain of delay cells, which lengthens the first firing's logic path to match the second's
+* (flop, latch, release) plus the comparator's extra delay at VH, and makes it move alike with
+* VDD. Two dlygate4sd3 cells put tlog1 near 1.6 ns at slow, 1.62 V.
 xrawn raw_clk VSS VSS VDD VDD raw_n sky130_fd_sc_hd__inv_1
 xp1i ph1 VSS VSS VDD VDD ph1_b sky130_fd_sc_hd__inv_1
 xp1n ph1_b ph1_b VSS VSS VDD VDD ph1_n sky130_fd_sc_hd__nand2_1
 xp1d ph1_n VSS VSS VDD VDD ph1_dl sky130_fd_sc_hd__dlygate4sd1_1
-xp1b ph1_dl VSS VSS VDD VDD ph1_late sky130_fd_sc_hd__buf_1
+xp1e ph1_dl VSS VSS VDD VDD ph1_dm sky130_fd_sc_hd__dlygate4sd3_1
+xp1f ph1_dm VSS VSS VDD VDD ph1_dn sky130_fd_sc_hd__dlygate4sd3_1
+xp1b ph1_dn VSS VSS VDD VDD ph1_late sky130_fd_sc_hd__buf_1
 xp2i ph2 VSS VSS VDD VDD ph2_b sky130_fd_sc_hd__inv_1
 xp2n ph2_b ph2_b VSS VSS VDD VDD ph2_n sky130_fd_sc_hd__nand2_1
 xp2d ph2_n VSS VSS VDD VDD ph2_dl sky130_fd_sc_hd__dlygate4sd1_1
-xp2b ph2_dl VSS VSS VDD VDD ph2_late sky130_fd_sc_hd__buf_1
+xp2e ph2_dl VSS VSS VDD VDD ph2_dm sky130_fd_sc_hd__dlygate4sd3_1
+xp2f ph2_dm VSS VSS VDD VDD ph2_dn sky130_fd_sc_hd__dlygate4sd3_1
+xp2b ph2_dn VSS VSS VDD VDD ph2_late sky130_fd_sc_hd__buf_1
 xsb1 raw_clk ph1_late VSS VSS VDD VDD sb1 sky130_fd_sc_hd__nor2_1
 xsb2 raw_n ph2_late VSS VSS VDD VDD sb2 sky130_fd_sc_hd__nor2_1
 xsbd sb1 sb2 VSS VSS VDD VDD sbd sky130_fd_sc_hd__nor2_1

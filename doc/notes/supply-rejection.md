@@ -80,3 +80,44 @@ rises about 50 mV in 2 ns, three times its ramp rate, because leg A still joins 
 other capacitor, which is not yet empty (sa2 stays on until raw_d falls while dis2 has only
 just turned on). This charge moves with VDD and temperature, and the next attempt is to empty
 the old capacitor before leg A joins them. The supply row stays in signoff/pending.
+
+## Attempt 3: leg A off the old capacitor at once, and a longer first logic path
+
+Two changes to mr_phase:
+- Leg A now follows the raw-clock latch's two outputs (sa1 from raw_b, sa2 from raw_clk, each
+  through a buffer). The latch switches them one after the other, so leg A still reaches the
+  new capacitor first, but it leaves the old one at once instead of a delay cell later. Each
+  discharge switch lets go when the other side's leg A gate has fallen (dis1 = sa2 or reset,
+  dis2 = sa1 or reset), so both releases pass the same three cells and the dlygate in the
+  release path is gone.
+- Leg B leaves the capacitor after two more delay cells (dlygate4sd3), so tlog1 grows toward
+  tlog2 plus the comparator's extra delay at VH, with the same supply dependence.
+
+Paths bench (`signoff sim signoff/moonrise.toml paths --corner slow --at vdd=1.62,1.98`, code
+32, extracted core), E = (td2 + tlog2) - (td1 + tlog1):
+
+| circuit | E at 1.62 V (ns) | E at 1.98 V (ns) | E moves | start of c1 / c2 at 1.62 V (mV) |
+|---|---|---|---|---|
+| attempt 2 | 3.223 | 2.559 | 0.66 | 12.8 / 7.3 |
+| leg A from the latch, release through a delay cell | 3.244 | 2.562 | 0.68 | 5.2 / 7.5 |
+| and two more dlygate4sd1 on leg B | 2.872 | 2.335 | 0.54 | 5.2 / 7.3 |
+| with two dlygate4sd3 in their place | 2.687 | 2.197 | 0.49 | 5.2 / 7.3 |
+| and release through buffer and or2 (this circuit) | 2.421 | 2.056 | 0.37 | 8.3 / 1.6 |
+
+The start of a released capacitor no longer takes charge from the other one: 2 ns after its
+release c1 stands at 15.7 mV at 1.62 V and 14.5 mV at 1.98 V at slow, where attempt 2 gave
+19.9 and 22.3 mV with c1 and c2 starting 5.5 mV apart. With this circuit E moves by -0.08 ns
+at tt and -0.22 ns at fast over the supply range (same bench), so the logic now slightly
+over-corrects there. What is left at slow is the comparator: td2 falls 0.81 ns and td1 0.54 ns
+from 1.62 to 1.98 V, because the tail loses headroom at VH at 1.62 V and -40 C.
+
+The supply bench (`signoff sim signoff/moonrise.toml supply --corner C`, extracted core):
+
+| corner | code | f at 1.62 / 1.80 / 1.98 V (MHz) | dev |
+|---|---|---|---|
+| tt | 32 | 3.9820 / 3.9830 / 3.9825 | 0.025 % |
+| slow | 5 | 3.9753 / 3.9904 / 3.9886 | 0.379 % |
+| fast | 60 | 4.0207 / 4.0221 / 4.0185 | 0.089 % |
+
+The row is met at every corner. Slow stays above the 0.3 % aim until the comparator keeps its
+tail current at VH at 1.62 V.
