@@ -132,4 +132,15 @@ review-por: all
 review-paths: all
 	$(SIGNOFF) sim $(CONFIG) paths --corner fast --at vdd=1.62,1.98 --out build/review_paths | grep '^paths'
 
-.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span review-paths
+# The crossings of the specification's ranges (section Crossings of the design review): each block's
+# shortest bench once at the eight corners of review/crossings.toml, which includes the project's
+# configuration, so that CI, which runs every configuration in signoff/, never runs them.
+CROSSINGS := ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_rclo,ff_rchi
+
+review-crossings: all
+	for bench in bias cmp_dc cmp_delay por_trip osc wake; do \
+	  $(SIGNOFF) sim review/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/review_crossings_$$bench \
+	    | grep -E "^($$bench |row )" || exit 1; \
+	done
+
+.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span review-paths review-crossings
