@@ -137,10 +137,13 @@ review-paths: all
 # configuration, so that CI, which runs every configuration in signoff/, never runs them.
 CROSSINGS := ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_rclo,ff_rchi
 
+# Every bench runs even when one fails, and the target fails at the end if any run did.
 review-crossings: all
-	for bench in bias cmp_dc cmp_delay por_trip osc wake; do \
+	@failed=""; for bench in bias cmp_dc cmp_delay por_trip osc wake; do \
 	  $(SIGNOFF) sim review/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/review_crossings_$$bench \
-	    | grep -E "^($$bench |row )" || exit 1; \
-	done
+	    > build/review_crossings_$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  grep -E "^($$bench |row )" build/review_crossings_$$bench.log || failed="$$failed $$bench"; \
+	done; \
+	[ -z "$$failed" ] || { echo "review-crossings: failed runs in$$failed"; exit 1; }
 
 .PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span review-paths review-crossings

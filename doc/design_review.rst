@@ -50,7 +50,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks supply at fast
      - CTAT reference in mr_bias; IL takes a mix that holds IL R.
      - bias at every corner; crossing runs.
-     - Met in the bias bench: IL R on a 100 kOhm res_high_po is 0.501, 0.510 and 0.510 V at tt, slow and fast, and 0.497 to 0.517 V from -40 to 125 C at tt. The crossing runs are not done yet.
+     - Met in the bias bench: IL R on a 100 kOhm res_high_po is 0.501, 0.510 and 0.510 V at tt, slow and fast, and 0.497 to 0.517 V from -40 to 125 C at tt. At the crossings IL R moves from 0.423 V (sf, -40 C) to 0.572 V (fs, 125 C) and the thresholds with it (section Crossings).
    * - 5
      - The comparator's delay follows the slope, so td2 - td1 is 0.41 td1, and halving the bias
        moves it.
@@ -549,3 +549,120 @@ timeout at tt, the phase of point 1 two periods earlier (stop at 2.8693 us, 22.6
 time-out 2.669 us after the stop, first correct edge 1.408 us after the release, no runt and no
 CLK rise while READY was low. The design and its remaining hazard are in the note "Watchdog
 time-out against the phase of raw_clk".
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, eight
+corners that review/crossings.toml adds to the project's configuration, which it includes. The
+figures come from ``make review-crossings`` at commit decd69d (TRIM 32, the drawn core extracted).
+The target's exit status was made to follow signoff's after that run, and its simulations did
+not change. The sf and fs cases keep nominal passives. The passive cases are the slow and fast
+corners with the passives flipped, so that they differ from a CI corner in one respect only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 10 12
+
+   * - Case
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - res, cap
+   * - ss_hot
+     - ss
+     - 1.62
+     - 125
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.62
+     - -40, 125
+     - nominal
+   * - fs_cold, fs_hot
+     - fs
+     - 1.62
+     - -40, 125
+     - nominal
+   * - ss_rclo
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - ff_rchi
+     - ff
+     - 1.98
+     - 125
+     - high
+
+In the kit's models sf has the fast nfet and the slow pfet, and fs the reverse. Their
+pfet_01v8_lvt threshold moves by 0.15 V, against 0.09 V at ss and ff, so the comparator's lvt
+input pair meets its widest spread in the skewed cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 44 28
+
+   * - Block
+     - Bench
+     - Figures
+     - Verdict
+   * - mr_bias
+     - bias
+     - start 0.26 to 0.58 us (sf_cold), loop gain 0.443 to 0.480. IL R 0.423 (sf_cold), 0.452
+       (sf_hot), 0.527 (ss_hot), 0.484 (ff_cold), 0.546 (fs_cold), 0.572 (fs_hot), 0.522
+       (ss_rclo), 0.495 V (ff_rchi). Mirror saturation margin at least 89 mV (ss_rclo).
+     - bias_start and bias_loop met in every case. IL R follows the nfet threshold through the
+       CTAT reference, and no row reads it.
+   * - mr_cmp
+     - cmp_dc
+     - Tail current change over 0.10 to 0.75 V: 46.5 % at sf_cold (tail VSD 40 mV at 0.75 V,
+       -9 % at 0.60 V), 31.7 % at ss_rclo, 4.6 % at sf_hot, 2.7 % at ss_hot, under 2 % in the
+       others. At fs_hot the current rises to 2.13 times at 0.10 V, where the output is wrong
+       with 50 mV of overdrive (undecided at 0.12 V, decided at 0.15 V).
+     - Top of the window missed at sf_cold and ss_rclo (as at slow, cmp-cm-range), bottom missed
+       at fs_hot. In the macro the taps scale with IL R, so VH ran near 0.41 V at sf_cold.
+   * - mr_cmp
+     - cmp_delay
+     - td1 at full bias 9.96 ns at fs_hot and 6.07 ns at ss_hot, 4.39 to 5.49 ns in the others.
+       td2 - td1 at full bias -2.53 ns at fs_hot, 1.07 to 1.44 ns in the others, and its move
+       at half bias 2.13 ns at fs_hot, 0.40 to 0.57 ns in the others. With VL at 0.168 V, as
+       IL R gives it at fs_hot, td1 is still 9.32 ns.
+     - The 6 ns td1 budget and the 1.0 ns move budget are missed at fs_hot, where the input pair
+       runs in triode at VL (load VGS 0.54 V). ss_hot misses td1 by 0.07 ns.
+   * - mr_por
+     - por_trip
+     - Rising 1.196 to 1.321 V (sf_cold), falling 0.934 (fs_cold) to 1.172 V, 0.08 to 0.22 uA.
+     - Works in every case. The margins in the note "Supply-detect reset" (falling 0.8 V above
+       the 0.15 V state-loss level, rising 0.2 V under 1.5 V) are short by 16 mV at fs_cold and
+       21 mV at sf_cold.
+   * - macro
+     - osc
+     - f(32) 3.116 (ss_hot), 5.121 (ff_cold), 3.927 (sf_cold), 3.985 (sf_hot), 3.916
+       (fs_cold), 4.035 (fs_hot), 5.091 MHz (ss_rclo). Duty 50.09 to 50.24 %, 43 to 74 good
+       halves, no bad half, no runt. vh_shift_mv from 0.2 (ff_cold) to 89.6 (ss_hot).
+       ff_rchi: READY never rose.
+     - osc_halves, osc_bad and duty met in seven cases, missed at ff_rchi.
+   * - macro
+     - wake
+     - First correct edge 2.02 (ss_rclo) to 2.31 us (ss_hot), no runt. ff_rchi: READY never
+       rose.
+     - wake and wake_runts met in seven cases, missed at ff_rchi.
+
+ff_rchi fails because ffa2 of side A switches done1 on the falling edge of k1 after the VL
+pulse, so every fourth half ends after one pulse and the sequencer resets. A 3.6 us rerun of the
+same deck with a 0.1 ns maximum step gave nine clean halves where the 0.6 ns step gave three
+one-pulse halves in twelve, so the step, not the circuit, is the first suspect. The analysis is
+in the note "Pulse flop at ff, 125 C, high passives".
+
+At fs the comparator's delay residual moves the frequency with temperature. osc at fs, 27 C,
+1.62 V (``signoff sim review/crossings.toml osc --corner fs_cold --at temp=27``) gave 3.953 MHz,
+so at TRIM 32 the frequency lies 0.93 % below it at -40 C and 2.06 % above it at 125 C, against
+the 2 % of the temperature row. The change of td2 - td1 from fs_cold to fs_hot (-3.7 ns per half)
+accounts for the 3.0 % between the two ends. ss_hot and ff_cold lie inside the ranges that the
+temp bench sweeps at slow and fast.
