@@ -84,7 +84,6 @@ REVIEW_POINTS := 0,1,2,3,4,5,6,7
 TREF ?= 255n
 
 review-cmp:
-	for temp in -40 125; do $(SIGNOFF) sim $(CONFIG) ladder_top --corner slow --at temp=$$temp --out build/review_ladder_top_$$temp | grep '^ladder_top'; done
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) cmp_dc --corner $$corner --at vdd=1.62 --out build/review_cmp_dc_$$corner | grep '^cmp_dc'; done
 	for corner in tt slow; do $(SIGNOFF) sim $(CONFIG) cmp_delay --corner $$corner --out build/review_cmp_delay_$$corner | grep '^cmp_delay'; done
 

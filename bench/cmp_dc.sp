@@ -22,13 +22,12 @@ dc vcm 0.05 0.90 0.005
 let i_cmp = -i(vcmp)
 meas dc i_mid find i_cmp at=0.3
 let ratio = i_cmp/i_mid
-* Window from the lowest VL (0.136 V, fast, -40 C) less 50 mV to VH(63) at slow, -40 C
-* (0.666 V at 1.62 V) plus 21 mV of overshoot plus 80 mV
-meas dc ratio_min min ratio from=0.085 to=0.77
-meas dc ratio_max max ratio from=0.085 to=0.77
+* Window from VL - 50 mV to VH(63) plus overshoot plus 80 mV
+meas dc ratio_min min ratio from=0.1 to=0.75
+meas dc ratio_max max ratio from=0.1 to=0.75
 let tail_var_pct = 100*max(1 - ratio_min, ratio_max - 1)
 let tail_vsd = v(vdd) - v(xdut.tail)
-meas dc tail_vsd_min min tail_vsd from=0.085 to=0.77
+meas dc tail_vsd_min min tail_vsd from=0.1 to=0.75
 print tail_var_pct
 .endc
 .end

@@ -4,14 +4,12 @@ source [file join [file dirname [info script]] draw.tcl]
 set tail_w 4.0          ;# per finger
 set tail_nf 4
 set tail_l 2
-set pair_w 8.0          ;# per finger
-set pair_nf 4
-set pair_l 0.5
-set load_w 4.0          ;# per finger
-set load_nf 2
-set load_l 0.5
+set pair_w 8.0
+set pair_l 1
+set load_w 4.0
+set load_l 1
 set load_model sky130_fd_pr__nfet_01v8_lvt
-set gain_w 4.0
+set gain_w 1.0
 set gain_l 0.5
 set gain_model sky130_fd_pr__nfet_01v8_lvt
 set gload_w 4.0
@@ -61,9 +59,9 @@ set y_line(VSS) [expr {$y_n - $n_half_y - 0.8}]
 # PMOS PLACES
 set gap 1.5
 set x_tail [pfet_half $tail_l $tail_nf]
-set x_cap [expr {2 * $x_tail + $gap + [pfet_half $pair_l $pair_nf]}]
-set x_ref [expr {$x_cap + 2 * [pfet_half $pair_l $pair_nf] + $gap}]
-set x_gload [expr {$x_ref + [pfet_half $pair_l $pair_nf] + $gap + [pfet_half $gload_l 1]}]
+set x_cap [expr {2 * $x_tail + $gap + [pfet_half $pair_l 1]}]
+set x_ref [expr {$x_cap + 2 * [pfet_half $pair_l 1] + $gap}]
+set x_gload [expr {$x_ref + [pfet_half $pair_l 1] + $gap + [pfet_half $gload_l 1]}]
 set x_inv [expr {$x_gload + [pfet_half $gload_l 1] + $gap + [pfet_half $inv_l 1]}]
 
 start_cell mr_cmp
@@ -93,26 +91,20 @@ ring_tie $x [expr {$tail_w / 2.0 + 0.83}]
 via1 $x [expr {$tail_w / 2.0 + 0.83}]
 
 # INPUT PAIR
-# Sources on the even strips, drains on the odd strips down to their node on metal3
+# Source on the left strip, drain on the right strip down to its node on metal3
 set strip_end [expr {$pair_w / 2.0 - 0.5}]
 foreach {name x gate drain} [list in_cap $x_cap inp d1 in_ref $x_ref inn o1] {
-    device x$name sky130_fd_pr__pfet_01v8_lvt $x $y_p w $pair_w l $pair_l nf $pair_nf
-    for {set k 0} {$k <= $pair_nf} {incr k} {
-        set x_strip [strip_x $x $pair_l $pair_nf $k]
-        via1 $x_strip -$strip_end
-        if {$k % 2 == 0} {
-            vwire m2 $x_strip -$strip_end $y_line(tail) 0.34
-        } else {
-            via2 $x_strip -$strip_end
-            vwire m3 $x_strip -$strip_end $y_line($drain)
-            via2 $x_strip $y_line($drain)
-        }
-    }
-    for {set k 0} {$k < $pair_nf} {incr k} {
-        set x_finger [finger_x $x $pair_l $pair_nf $k]
-        gate_wire $x_finger [pad_y $pair_w] 1 $y_line($gate)
-        via1 $x_finger $y_line($gate)
-    }
+    device x$name sky130_fd_pr__pfet_01v8_lvt $x $y_p w $pair_w l $pair_l nf 1
+    set x_source [strip_x $x $pair_l 1 0]
+    set x_drain [strip_x $x $pair_l 1 1]
+    via1 $x_source -$strip_end
+    vwire m2 $x_source -$strip_end $y_line(tail) 0.34
+    via1 $x_drain -$strip_end
+    via2 $x_drain -$strip_end
+    vwire m3 $x_drain -$strip_end $y_line($drain)
+    via2 $x_drain $y_line($drain)
+    gate_wire $x [pad_y $pair_w] 1 $y_line($gate)
+    via1 $x $y_line($gate)
 }
 
 # GAIN STAGE LOAD
@@ -147,22 +139,16 @@ gate_wire $x_inv -[pad_y $invp_w] -1 $y_line(o2)
 via1 $x_inv $y_line(o2)
 
 # NMOS ROW
-# One finger: drain on the left strip up to its node on metal3, source on the right strip down
-# to VSS. Two fingers: drain on the middle strip, sources on the outer ones.
-foreach {name model x w l nf gate drain} [list \
-        load_d $load_model $x_cap $load_w $load_l $load_nf d1 d1 \
-        load_o $load_model $x_ref $load_w $load_l $load_nf d1 o1 \
-        gain $gain_model $x_gload $gain_w $gain_l 1 o1 o2 \
-        inv_n sky130_fd_pr__nfet_01v8 $x_inv $invn_w $inv_l 1 o2 out] {
-    device x$name $model $x $y_n w $w l $l nf $nf
-    set x_drain [strip_x $x $l $nf [expr {$nf == 1 ? 0 : 1}]]
-    set x_source [strip_x $x $l $nf [expr {$nf == 1 ? 1 : 0}]]
+# Drain on the left strip up to its node on metal3, source on the right strip down to VSS
+foreach {name model x w l gate drain} [list \
+        load_d $load_model $x_cap $load_w $load_l d1 d1 \
+        load_o $load_model $x_ref $load_w $load_l d1 o1 \
+        gain $gain_model $x_gload $gain_w $gain_l o1 o2 \
+        inv_n sky130_fd_pr__nfet_01v8 $x_inv $invn_w $inv_l o2 out] {
+    device x$name $model $x $y_n w $w l $l nf 1
+    set x_drain [strip_x $x $l 1 0]
+    set x_source [strip_x $x $l 1 1]
     set strip_end [expr {max($w / 2.0 - 0.5, 0)}]
-    if {$nf == 2} {
-        set x_outer [strip_x $x $l $nf 2]
-        via1 $x_outer [expr {$y_n - $strip_end}]
-        vwire m2 $x_outer [expr {$y_n - $strip_end}] $y_line(VSS) 0.34
-    }
     if {$l < 0.5} {
         set y_jog [expr {$y_n + $w / 2.0 + 1.4}]
         strip_via $x_drain $y_n
@@ -182,11 +168,8 @@ foreach {name model x w l nf gate drain} [list \
         via1 $x_source [expr {$y_n - $strip_end}]
         vwire m2 $x_source [expr {$y_n - $strip_end}] $y_line(VSS) 0.34
     }
-    for {set k 0} {$k < $nf} {incr k} {
-        set x_finger [finger_x $x $l $nf $k]
-        gate_wire $x_finger [expr {$y_n + [pad_y $w]}] 1 $y_line($gate)
-        via1 $x_finger $y_line($gate)
-    }
+    gate_wire $x [expr {$y_n + [pad_y $w]}] 1 $y_line($gate)
+    via1 $x $y_line($gate)
 
     # guard ring to VSS
     set y_ring [expr {$y_n - $w / 2.0 - 0.785}]
@@ -204,7 +187,7 @@ set x_start -1.0
 set x_end [expr {$x_right + 1.0}]
 foreach net {VDD VSS} { hwire m2 $y_line($net) $x_start $x_end 0.5 }
 foreach net {vbp_t inp inn} { hwire m2 $y_line($net) $x_start $x_end 0.4 }
-hwire m2 $y_line(tail) [expr {$x_tail - 2.5}] [strip_x $x_ref $pair_l $pair_nf $pair_nf] 0.4
+hwire m2 $y_line(tail) [expr {$x_tail - 2.5}] [expr {$x_ref - 0.6}] 0.4
 hwire m2 $y_line(d1) [expr {$x_cap - 1.0}] [expr {$x_ref + 0.3}] 0.4
 hwire m2 $y_line(o1) [expr {$x_ref - 1.0}] [expr {$x_gload + 0.3}] 0.4
 hwire m2 $y_line(o2) [expr {$x_gload - 0.3}] [expr {$x_inv + 0.3}] 0.4

@@ -7,25 +7,22 @@
 xtail tail vbp_t VDD VDD sky130_fd_pr__pfet_01v8 w={tail_w} nf=4 l=2 ad={tail_w*0.29} as={tail_w*0.29} pd={2*tail_w+0.58} ps={2*tail_w+0.58}
 
 * INPUT PAIR
-* lvt, n-well on VDD. L=0.5 for its lower threshold: at L=1 the VSG at slow, -40 C left the
-* tail 62 mV at VH(63) + 0.1 V and 1.62 V, and no width fixed that. W=32 in four fingers has
-* twice the gate area of the W=8 L=1 pair, so that Vos stays near its 2 mV sigma.
-xin_cap d1 inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 nf=4 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xin_ref o1 inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 nf=4 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* lvt keeps pair and tail saturated up to VH(63) at 1.62 V, n-well on VDD
+* W=8 L=1 near weak inversion at 5 uA for gm, Vos sigma about 2 mV
+xin_cap d1 inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_ref o1 inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MIRROR LOAD
 * lvt: a regular-vt load sat at 0.60 V at fast, 125 C and left the pair in triode at VL
-* (VSD 0.12 V), so the delay at VL moved 2.5 ns over the supply range. W=8 L=0.5 (twice
-* the W/L of W=4 L=1, same area) gives back part of the drain room that the shorter pair
-* takes at the bottom of the range.
-xload_d d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 nf=2 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_o o1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 nf=2 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* (VSD 0.12 V), so the delay at VL moved 2.5 ns over the supply range; lvt loads sit near 0.48 V
+xload_d d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_o o1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GAIN STAGE
 * o1 tops out at inp + VSG of the pair (0.6 V at fast, hot), too low for an inverter, so an
-* nfet reads it against one vbp_t unit; lvt, same L as the load and at its current density
-* (W/L 8 at 2.5 uA), so that it trips where o1 balances and the pair's offset stays small
-xgain o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet reads it against one vbp_t unit; lvt at the load's current density, so that it trips
+* where o1 balances and the pair's offset stays small
+xgain o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgload o2 vbp_t VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT INVERTER

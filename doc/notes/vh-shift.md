@@ -26,5 +26,4 @@ The relative error of VH - VL is 2 C_ref f (VH - VL) / IL, about 2 % at tt. It d
 code through VH - VL, so it cannot be held under 1 mV of spread over codes 0, 32 and 63 by a
 decoupling capacitor (that changes the ripple, not the mean). A smaller C_ref, a precharge of
 the reference input close to VH from a second tap, or a larger IL are the choices. None is made
-yet. The wider input pair of the comparator's common-mode fix doubles the gate area, so C_ref
-grows with it.
+yet.
