@@ -646,19 +646,24 @@ input pair meets its widest spread in the skewed cases.
      - f(32) 3.116 (ss_hot), 5.121 (ff_cold), 3.927 (sf_cold), 3.985 (sf_hot), 3.916
        (fs_cold), 4.035 (fs_hot), 5.091 MHz (ss_rclo). Duty 50.09 to 50.24 %, 43 to 74 good
        halves, no bad half, no runt. vh_shift_mv from 0.2 (ff_cold) to 89.6 (ss_hot).
-       ff_rchi: READY never rose.
-     - osc_halves, osc_bad and duty met in seven cases, missed at ff_rchi.
+       ff_rchi at commit 907eb27: four one-pulse halves in 40, READY rose at 4.93 us and fell
+       at 8.20 us. The same deck with a 0.3 ns step: 3.142 MHz, 43 good halves, no bad half.
+     - osc_halves, osc_bad and duty met in seven cases, missed at ff_rchi with the decks' 0.6 ns
+       step.
    * - macro
      - wake
      - First correct edge 2.02 (ss_rclo) to 2.31 us (ss_hot), no runt. ff_rchi: READY never
-       rose.
-     - wake and wake_runts met in seven cases, missed at ff_rchi.
+       rose at decd69d. At commit 907eb27 the first correct edge came at 2.33 us, with no runt.
+     - wake and wake_runts met in seven cases. Met at ff_rchi at 907eb27 and missed at decd69d.
 
-ff_rchi fails because ffa2 of side A switches done1 on the falling edge of k1 after the VL
-pulse, so every fourth half ends after one pulse and the sequencer resets. A 3.6 us rerun of the
-same deck with a 0.1 ns maximum step gave nine clean halves where the 0.6 ns step gave three
-one-pulse halves in twelve, so the step, not the circuit, is the first suspect. The analysis is
-in the note "Pulse flop at ff, 125 C, high passives".
+ff_rchi fails because a done flop (ffa2 at decd69d, ffb2 at 907eb27) switches on the falling
+edge of its comparator's pulse after the VL pulse, so a half ends after one pulse and the
+sequencer resets. This is a simulator artefact. The flop's master changes state within one
+0.13 ns step while both its transfer gates are still off, and a done flop flipped the same way with
+its D held low by a latch. The whole osc deck at ff_rchi ran clean with a 0.3 ns step, and with
+reltol 1e-4 at 0.6 ns. At this corner k1 is a full 6.6 ns pulse, and ffa2's hold margin is
+0.14 ns. mr_phase is unchanged, and the decks' step is still open. The runs are in the note
+"Pulse flop at ff, 125 C, high passives".
 
 At fs the comparator's delay residual moves the frequency with temperature. osc at fs, 27 C,
 1.62 V (``signoff sim review/crossings.toml osc --corner fs_cold --at temp=27``) gave 3.953 MHz,
