@@ -671,3 +671,73 @@ so at TRIM 32 the frequency lies 0.93 % below it at -40 C and 2.06 % above it at
 the 2 % of the temperature row. The change of td2 - td1 from fs_cold to fs_hot (-3.7 ns per half)
 accounts for the 3.0 % between the two ends. ss_hot and ff_cold lie inside the ranges that the
 temp bench sweeps at slow and fast.
+
+Cases from the review of the first cut
+--------------------------------------
+
+Each case found when the first cut was reviewed, with the run that now covers it. The supply
+figures are single runs of the supply bench on the extracted core with the circuit of commit
+ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - Fix and run
+     - Status
+   * - 1
+     - Supply at fast: the comparator's delay at VL moved with VDD, the logic delays behind the
+       two firings were not matched, and the start voltages differed between the sides.
+     - lvt comparator load and gain nfet. Leg A takes its gates from the raw-clock latch
+       outputs, so a released capacitor never takes charge from the other one. Leg B goes
+       through a delay chain that matches the second firing's logic path. The paths bench and
+       the note "Supply row missed at fast" hold the tables. Supply: 0.025 % at tt, 0.379 %
+       at slow, 0.089 % at fast.
+     - Met. The bias currents' own supply rejection and the 0.3 % aim at slow are open.
+   * - 2
+     - CI time on a two-core machine.
+     - One transient per trim run, windows cut by period count, KLU with Gear and a 0.6 ns
+       step, a ladder of 98 resistors. Totals in the README and the note on CI time.
+     - See the README's results section.
+   * - 3
+     - The trim range at slow and fast, and steps under 1 % at every corner.
+     - Ladder of 63 sized res_high_po segments, steps 0.914 to 0.932 % from the kit's values.
+       ``make review-trim-span`` (case P7).
+     - Nominal parts met; five of ten sample ends miss the 2 % margin (trim-span).
+   * - 4
+     - A dip or power-up that leaves the sequencer's flops in any state was reset by nothing
+       on the circuit.
+     - mr_por drives por_b. por_ramp and por_dip run in CI at every corner.
+     - Short dips are mostly missed (por-short-dips), and the 100 us ramp stalls
+       (por-slow-ramp).
+   * - 5
+     - The ladder's device count, for simulation time and layout.
+     - 618 units and 126 pass gates became 98 resistors and the nfet tree.
+     - Done.
+   * - 6
+     - Fine steps of res_generic_po over a res_high_po bulk grew 7 % at slow and made the
+       drift follow the code.
+     - Trim taps of one material (res_high_po), with res_generic_po kept only in the drift
+       string (case P7).
+     - Done. temp: 0.476, 0.251 and 0.838 % in the whole run of d64ddbe.
+   * - 7
+     - The designed ratios cannot pick a code within 1 % at slow and fast.
+     - The reach rows wait for the model.
+     - Open (trim_reach, trim_reach_mc).
+   * - 8
+     - VH's shift while running, against a 1 mV budget.
+     - Cause measured: each reference input carries C (VH - VL) from vh to vl twice a period
+       (the note "VH while running", osc deck at tt with the references held idle).
+     - Open (vh-shift): -7.5 mV at tt.
+   * - 9
+     - The supply-detect sweeps and the crossings do not fit in CI.
+     - ``make review-por`` and ``make review-crossings``, with one short case of each reset
+       bench in CI.
+     - Crossings run once (section "Crossings"). Four crossing rows are open.
+   * - 10
+     - ``make sim`` failed on a clean clone.
+     - The report step reads the sign-off tool's one-line output, .ci/run installs gnuplot,
+       and CI runs ``make sim-report`` on the sign-off run's osc and power runs.
+     - Done, run by every CI run.
