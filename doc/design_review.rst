@@ -699,7 +699,7 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
    * - 2
      - CI time on a two-core machine.
      - One transient per trim run, windows cut by period count, KLU with Gear and a 0.6 ns
-       step, a ladder of 98 resistors. Totals in the README and the note on CI time.
+       step, a ladder of 98 resistors. Totals in the README and the note "CI time on a two-core machine".
      - See the README's results section.
    * - 3
      - The trim range at slow and fast, and steps under 1 % at every corner.
