@@ -263,8 +263,8 @@ proc session_upsets {vdd t_ready t_change f_before f_after} {
 }
 
 # FREQUENCY OF ONE RUN
-# The macro at a code, from READY for 6 periods; temp and extra as for write_deck and macro_netlist.
-set ::periods 6
+# The macro at a code, from READY for 4 periods; temp and extra as for write_deck and macro_netlist.
+set ::periods 4
 set ::settle 0.1e-6
 
 proc macro_mhz {name code {temp ""} {extra ""}} {
@@ -320,12 +320,12 @@ proc pick_code {f32 {target 4.0}} {
 }
 
 # f(32) at 27 C and the corner's supply, then the code for 4.00 MHz, set in the same transient.
-# f(32) only picks the code, so 3 periods do; a code step is 0.9 %. TRIM then moves while the
-# macro runs: the taps settle for 0.3 us, then f(code) is measured over 6 periods, and
+# f(32) only picks the code, so 2 periods do; a code step is 0.9 %. TRIM then moves while the
+# macro runs: the taps settle for 0.3 us, then f(code) is measured over 4 periods, and
 # runts or a READY fall anywhere after READY are printed, since the change must cause neither.
 # Returns the code and f(code) in MHz.
 set ::trim_settle 0.3e-6
-set ::pick_periods 3
+set ::pick_periods 2
 
 proc trim_step {} {
     set vdd $::env(SIGNOFF_VDD)

@@ -121,3 +121,14 @@ The supply bench (`signoff sim signoff/moonrise.toml supply --corner C`, extract
 
 The row is met at every corner. Slow stays above the 0.3 % aim until the comparator keeps its
 tail current at VH at 1.62 V.
+
+## The supply figure at slow depends on where its windows lie
+
+To save CPU time, we tried a shorter supply transient: 1.62, 1.98 and then 1.80 V, 1.7 us each,
+every window starting 0.3 us after its step (`signoff sim signoff/moonrise.toml supply --corner
+slow`, commit 8fddf42 with that bench). It gave 3.9880, 3.9675 and 3.9995 MHz at 1.62, 1.98 and
+1.80 V, which is 0.80 % and misses the row. The bench as it stands measures 1.80 V first, right
+after READY, then 1.62 and 1.98 V after 0.6 us each, and gave 0.379 %. So at slow (-40 C, res and
+cap high) the frequency is still moving for microseconds after READY or after a supply step,
+and the row's figure depends on the window. The bench keeps its windows. The slow settling
+(ladder, bias or reset release) is not found yet, and the row is listed as supply-settling.
