@@ -45,3 +45,31 @@ half of it.
 No row, corner or sample was dropped. The dip matrix of the supply-detect reset, the time-out
 phase sweep and the long supply ramps are make targets whose results are recorded in
 doc/design_review.rst, with one short case of each in CI.
+
+## Profile of the whole run of bd7c55e
+
+`bash .ci/run` on a clean clone of bd7c55e with an empty HOME took 1909 s wall on 8 cores and
+197.6 CPU-minutes (11808 s user, 47 s system), which is over the 180 limit. Minutes of each bench,
+taken from the first and last file times of its run folders (each run is one ngspice thread):
+
+| bench | runs | minutes |
+|---|---|---|
+| trim | 18 | 54.5 |
+| temp | 3 | 24.8 |
+| supply | 3 | 24.3 |
+| osc | 3 | 17.0 |
+| por_dip | 3 | 15.4 |
+| power | 2 | 11.7 |
+| cancel | 2 | 11.1 |
+| recover | 3 | 10.5 |
+| por_ramp | 3 | 10.2 |
+| wake | 3 | 8.8 |
+| core (core.toml) | 1 | 5.2 |
+| timeout | 1 | 2.7 |
+| bias | 3 | 0.2 |
+| total | | 196.4 |
+
+A whole-macro microsecond now costs about 0.6 CPU-minutes, against 0.45 before the core was
+extracted. Commit 849b18d takes 4 periods for every trimmed figure, 2 for the code pick and 8 for
+the active current. A shorter supply transient was tried and taken out again, because it
+moved the supply figure at slow (see the note on the supply row).
