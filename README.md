@@ -23,25 +23,26 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
 
 ## Results
 
-All figures below are from one whole run of `bash .ci/run` on a clean clone of commit d64ddbe
-(2260 s wall on 8 cores, 198.5 CPU-minutes of user and system time). Every macro-level row runs
-with the drawn and extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt at
-3.969 MHz); the bias, phase control, supply-detect reset and pin cells are schematics with
-estimated wire loads. The trimmed rows use the code that the trim step picks from f(32) at 27 C
-and the ladder's designed tap ratios, because the real-number model is not built yet.
+All figures below are from one whole run of `bash .ci/run` on a clean clone of commit 849b18d
+with an empty HOME (2284 s wall on 8 cores, 232 CPU-minutes of user and system time, over the
+180 limit; the run of bd7c55e before it took 197.6, see the note "CI time on a two-core
+machine"). Every macro-level row runs with the drawn and extracted core (signoff/core.toml
+passes DRC, LVS and core_freq_tt); the bias, phase control, supply-detect reset and pin cells
+are schematics. The trimmed rows use the code that the trim step picks from f(32) at 27 C and
+the ladder's designed tap ratios, because the real-number model is not built yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.969 | | | met |
-| osc_halves | at least 40 | 62 | 47 | 82 | met |
-| supply (%) | 0.5 | 0.349 | 0.581 | 0.157 | missed at slow |
-| temp (%) | 2.0 (stretch 1.0) | 0.476 | 0.251 | 0.838 | met, stretch met |
-| cancel (%) | 1.0 | 0.472 | 0.692 | | met |
-| wake (us) | 3.0 | 2.161 | 2.310 | 2.023 | met |
-| recover (us) | 6.0 | 2.021 | 2.172 | 1.882 | met |
-| idd_active (uA) | 90 at tt | 69.07 | | | met |
-| idd_pd (uA) | 2.0 at fast | | | 1.447 | met |
-| duty (%), stretch | 47 to 53 | 50.22 | 50.12 | 50.21 | met |
+| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.982 | | | met |
+| osc_halves | at least 40 | 56 | 43 | 75 | met |
+| supply (%) | 0.5 | 0.025 | 0.286 | 0.089 | met (slow depends on its windows, see signoff/pending) |
+| temp (%) | 2.0 (stretch 1.0) | 0.608 | 0.813 | 0.935 | met, stretch met |
+| cancel (%) | 1.0 | 0.561 | 0.744 | | met |
+| wake (us) | 3.0 | 2.158 | 2.307 | 2.021 | met |
+| recover (us) | 6.0 | 2.019 | 2.169 | 1.880 | met |
+| idd_active (uA) | 90 at tt | 69.38 | | | met |
+| idd_pd (uA) | 2.0 at fast | | | 1.451 | met |
+| duty (%), stretch | 47 to 53 | 50.02 | 49.99 | 50.09 | met |
 | trim, model, sequencer bench and flow rows | | | | | open: not built yet |
 
 The rows that are not met, and every part not built yet, are listed in signoff/pending with

@@ -73,3 +73,9 @@ A whole-macro microsecond now costs about 0.6 CPU-minutes, against 0.45 before t
 extracted. Commit 849b18d takes 4 periods for every trimmed figure, 2 for the code pick and 8 for
 the active current. A shorter supply transient was tried and taken out again, because it
 moved the supply figure at slow (see the note on the supply row).
+
+The whole run of 849b18d (same command) took 2284 s wall and 232 CPU-minutes. Every bench took
+longer than in the run of bd7c55e, the unchanged ones too (osc 17.0 to 21.0 minutes, recover
+10.5 to 16.1, wake 8.8 to 12.6), while trim went from 54.5 to 57.0 minutes with 3 fewer periods
+in each of its 18 runs. The machine's own speed moved by 15 to 50 % between the two runs, so
+one run cannot show the cut, and the total stays over the limit in both.
