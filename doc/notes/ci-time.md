@@ -79,3 +79,58 @@ longer than in the run of bd7c55e, the unchanged ones too (osc 17.0 to 21.0 minu
 10.5 to 16.1, wake 8.8 to 12.6), while trim went from 54.5 to 57.0 minutes with 3 fewer periods
 in each of its 18 runs. The machine's own speed moved by 15 to 50 % between the two runs, so
 one run cannot show the cut, and the total stays over the limit in both.
+
+## What a microsecond costs
+
+We ran the osc deck of the sign-off tool's tt run (commit 3bdc394, extracted core, TRIM 32) by
+hand with `rusage all`, alone on the machine, for 3 us. The circuit has 3978 equations and 688
+MOSFETs, about 430 of them in the standard cells of the phase control, the sequencer's pin
+buffers and the output loads.
+
+| figure | value |
+|---|---|
+| CPU time | 154 s |
+| accepted and rejected timepoints | 7585 and 1311 |
+| Newton iterations | 30529 |
+| device load time | 115 s (76 %) |
+| factor and solve time | 14 and 3.5 s |
+
+Once the oscillator runs, each microsecond takes about 3900 timepoints and 20000 iterations. The
+start-up to READY (2.0 to 2.7 us in every whole-macro run) is about 40 % of the timepoints of a
+short run, and the benches of the whole run hold about 56 such starts.
+
+## Solver settings tried
+
+Runs of the same deck for 5 us at each corner, up to eight side by side, frequency over 3 to 5 us:
+
+| corner | setting | f (MHz) | change | iterations | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0.6 ns step (decks as they stand) | 3.98171 | | 71315 | 230 |
+| tt | 1.2 ns step | 3.98191 | +0.005 % | 64871 | 202 |
+| tt | 0.6 ns, reltol 2e-3 | 3.98081 | -0.023 % | 55177 | 146 |
+| tt | 1.2 ns, reltol 1.5e-3 | 3.98199 | +0.007 % | 55826 | 184 |
+| tt | 0.6 ns, vntol 1e-5 | 3.98169 | 0.000 % | 70027 | 209 |
+| tt | 0.6 ns, trtol 2 | 3.98171 | 0.000 % | 71315 | 207 |
+| tt | 0.6 ns, abstol 1e-10, chgtol 1e-13 | no CLK | | 20260 | 66 |
+| slow | 0.6 ns | 3.10285 | | 63065 | 197 |
+| slow | 1.2 ns | 3.10294 | +0.003 % | 56682 | 183 |
+| slow | 1.2 ns, reltol 1.5e-3 | 3.10347 | +0.020 % | 50030 | 174 |
+| fast | 0.6 ns | 5.19124 | | 79754 | 274 |
+| fast | 1.2 ns | 5.19165 | +0.008 % | 75864 | 260 |
+| fast | 1.2 ns, reltol 1.5e-3 | no CLK | | 55392 | 187 |
+
+Runs of 7 us at tt and slow gave the same frequency within 0.003 % at 0.6 and 1.5 ns, while 3 ns
+moved it by 0.3 % at tt and 10 ns never started the oscillator. ngspice holds trtol at 1 once
+XSPICE devices are present, so trtol 2 changed nothing. The same deck alone took 207 s of CPU
+against 230 s with six runs beside it, so sharing the cores costs about 10 %.
+
+A 1.2 ns step keeps the period within 0.01 % at every corner and saves 5 to 12 % of the CPU time
+of a run. It is not taken. The saving leaves the whole run over the limit, and the fast corner
+lost its clock when one more tolerance was loosened, as the ff high-RC crossing lost READY to a
+pulse flop at 0.6 ns, so the phase control's flops sit close to a solver artefact at this step.
+Looser tolerances are not taken either, because they broke the start at fast and moved the
+frequency by 0.02 %.
+
+The time is spent in the devices of a circuit that runs, not in the solver's settings. What is
+left to cut is the number of simulated microseconds: about 56 whole-macro starts, 18 of them in
+the trim bench's nominal part and its five mismatch samples at each corner.

@@ -132,3 +132,27 @@ after READY, then 1.62 and 1.98 V after 0.6 us each, and gave 0.379 %. So at slo
 cap high) the frequency is still moving for microseconds after READY or after a supply step,
 and the row's figure depends on the window. The bench keeps its windows. The slow settling
 (ladder, bias or reset release) is not found yet, and the row is listed as supply-settling.
+
+### Where the settling lies (osc deck at slow, commit 3bdc394, run by hand for 5 us)
+
+Per period after READY the frequency at slow (TRIM 32, extracted core) read 3.1224, 3.1086,
+3.1034, 3.1014 and 3.1005 MHz and settled at 3.1000 MHz: the first period lies 0.72 % high and
+the error decays with a time constant of about 0.4 us, still 0.1 % one microsecond after READY.
+At tt the same deck went from 3.9886 to 3.9816 MHz within about 1 us, and at fast it rose from
+5.1857 to 5.1913 MHz. The bench's windows start 0.1 us after READY, so the slow figure carries
+about 0.25 % of this settling.
+
+What was measured:
+- IL, read by a sense source in the IL leg, stays at 4.75 uA within 0.04 % from 2.5 us on.
+- The bias gates (vbp_l, vbp_c, nbias, nctat) are settled by 2.0 us.
+- Between 2.5 and 5 us vl rises from 0.14475 to 0.15111 V and vh from 0.4908 to 0.5117 V
+  (+4.3 %), while the drop from the ladder's top to vh stays at 0.147 V.
+- The comparators' cascode bias vbpc creeps by 10 mV, but an ideal source in its place, or a
+  ten times smaller filter capacitor on it, left the settling unchanged, so it is not the cause.
+- The extracted wire capacitance on the ladder nodes is small (vh 139 fF, vl 88 fF, top 33 fF).
+- At tt with the reference inputs idle, vh is settled by 2.5 us.
+
+So the current into the ladder's lower part is short by about 0.2 uA at READY and recovers with
+a time constant of about 0.45 us, while IL itself is settled. The path of that current is not
+found yet. The next step is a sense source at each tap of the lower ladder and on each
+reference input, in one run at slow.
