@@ -57,6 +57,7 @@ test: all meas-test ladder-check signoff
 
 meas-test:
 	tclsh tests/test_meas.tcl
+	tclsh tests/test_por_post.tcl
 
 ladder-check:
 	mkdir -p build

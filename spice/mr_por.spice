@@ -33,7 +33,7 @@ xload det pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.12
 
 * DECISION
 * lvt pfets here and below, because these stages must still switch at 0.8 V at slow, -40 C.
-xap ok det VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so a small rise of det already reads as low VDD
+xap ok det VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, its inverted gate couples det to VDD and pushed det under VSS on a fall
 xan ok det VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so that det is read near 0.4 V at slow
 xbp2 bad ok VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, it is off and leaking while VDD is good
 xbn2 bad ok VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,4 +55,12 @@ xi1p good_b delay VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.
 xi1n good_b delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2p por_b good_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi2n por_b good_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* FALL DETECTOR
+* mem keeps the last VDD on its own n-well and capacitor. When VDD falls more than a pfet threshold
+* under it, xfall drives det high at once, so the detector need not wait for its nanoampere load
+* and for pbias, which xpcap holds above the fallen VDD for microseconds.
+xmc mem mem VDD mem sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, off once VDD falls
+xmcap mem VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, holds mem through a 1 us dip while it charges det
+xfall det VDD mem VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body on VDD lowers its threshold in a fall and raises it while VDD is steady, against leakage into det at fast, 125 C
+xdk delay det VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the delay node from det itself, while VDD is too low for the decision stages
 .ends mr_por

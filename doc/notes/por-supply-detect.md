@@ -17,6 +17,8 @@ dip with EN tied high starts the sequencer from OFF.
 - Two inverters with lvt devices read det and drive the hysteresis switch and the delay node.
   The delay node (8 fF) is cleared at once while VDD is low and charged by the delay current
   once it is good, and two inverters give por_b.
+- A fall detector drives det high when VDD falls about a pfet threshold under its last level,
+  which mem holds on 32 fF, and clears the delay node from det (doc/notes/por-fall-detect.md).
 - The upper 8 MOhm lie over an n-well on VDD, so tap follows fast supply edges. A 50 fF MIM
   capacitor holds pbias low at power-up, so that the mirrors settle from below within
   nanoseconds (doc/notes/por-startup-default.md).
@@ -53,15 +55,16 @@ por_b released, and a buf_1 load on its own supply.
 
 | corner | rising (V) | falling (V) | hysteresis (V) | current (uA) |
 |---|---|---|---|---|
-| tt | 1.248 | 1.070 | 0.178 | 0.143 |
-| slow | 1.250 | 1.053 | 0.198 | 0.090 |
-| fast | 1.228 | 1.093 | 0.134 | 0.216 |
-| ss, 125 C, 1.62 V | 1.196 | 0.975 | 0.221 | 0.107 |
-| ff, -40 C, 1.98 V | 1.283 | 1.138 | 0.144 | 0.216 |
+| tt | 1.247 | 1.099 | 0.149 | 0.143 |
+| slow | 1.248 | 1.067 | 0.181 | 0.090 |
+| fast | 1.279 | 1.186 | 0.093 | 0.221 |
 
-The falling threshold stays at least 0.8 V above the flop's state-loss level, and the rising one
-at least 0.2 V under 1.5 V. In the macro the power bench at fast gave idd_pd = 1.447 uA, against
-1.277 uA with por_b tied high, so the reset adds 0.17 uA there.
+With the fall detector the falling threshold at fast is set by xfall (VDD about 0.8 V under its
+peak of 1.98 V), and its leakage into det at 125 C raises the rising threshold by 0.05 V. The
+crossings (ss at 125 C, ff at -40 C) are not rerun yet. The falling threshold stays at least
+0.9 V above the flop's state-loss level, and the rising one at least 0.2 V under 1.5 V. In the
+macro the power bench at fast gives idd_pd = 1.452 uA (`signoff sim signoff/moonrise.toml power
+--corner fast`), against 1.447 uA before the fall detector and 1.277 uA with por_b tied high.
 
 ## Reset in the macro
 
@@ -70,12 +73,17 @@ at every corner. Times count from VDD above 90 %.
 
 | bench, corner | por_b held (us) | first correct edge (us) | READY (us) | runts | edges before READY |
 |---|---|---|---|---|---|
-| por_ramp, tt | 0.748 | 3.019 | 2.893 | 0 | 0 |
-| por_ramp, slow | 2.008 | 4.440 | 4.278 | 0 | 0 |
-| por_ramp, fast | 0.255 | 2.371 | 2.275 | 0 | 0 |
-| por_dip, tt | 0.542 | 2.827 | 2.701 | 0 | 0 |
-| por_dip, slow | 1.081 | 3.532 | 3.370 | 0 | 0 |
-| por_dip, fast | 0.360 | 2.395 | 2.299 | 0 | 0 |
+| por_ramp, tt | 0.760 | 3.011 | 2.886 | 0 | 0 |
+| por_ramp, slow | 2.031 | 4.410 | 4.251 | 0 | 0 |
+| por_ramp, fast | 0.256 | 2.373 | 2.277 | 0 | 0 |
+| por_dip, tt | 0.637 | 2.819 | 2.694 | 0 | 0 |
+| por_dip, slow | 1.353 | 3.753 | 3.594 | 0 | 0 |
+| por_dip, fast | 0.376 | 2.397 | 2.301 | 0 | 0 |
+
+These come from `signoff sim signoff/moonrise.toml por_ramp --corner tt,slow,fast` and the same for
+por_dip, with the fall detector in place. At tt one run took 3.9 minutes (por_ramp) and 5.6
+minutes (por_dip) of wall time on one thread. The run logs hold no CPU time, so these are the
+times from deck to post step, while one other ngspice shared the machine.
 
 The hold is longest after the ramp at slow, because the string and the diode node settle from the
 ramp's end. On a fast fall the reset asserts early (at 1.48 V at tt, 1.05 V at fast), because tap
@@ -96,9 +104,29 @@ watchdog, as before, and the gates of the sequencer hardly switch at 0.8 V eithe
 2.028, 2.200 and 1.879 us at tt, slow and fast, with no runt
 (`signoff sim signoff/moonrise.toml recover --corner C`), as it did with por_b tied high.
 
-## Review runs
+## Dips on the reset alone
 
-`make review-por` runs the cases that CI leaves out, once, at tt, slow and fast. The dips last
+Dips of 1 us from the corner's VDD on mr_por alone with a buf_1 load, with the fall detector.
+"Fired" means por_b under half of VDD with VDD above 0.2 V, and the release counts from VDD back
+above 90 %. These runs used a scratch deck, not a bench of the project.
+
+| dip | tt | slow | fast |
+|---|---|---|---|
+| 0 V, 0.1 us/V | fired at 0.90 V, held 0.56 us | fired at 0.90 V, held 1.15 us | fired at 1.28 V, held 0.36 us |
+| 0 V, 1 us/V | fired at 1.11 V, held 0.14 us | fired at 0.75 V, held 0.83 us | fired at 0.99 V, held 0.04 us |
+| 0.4 V, 0.1 us/V | fired at 0.90 V, held 0.45 us | fired at 1.00 V, held 0.84 us | fired at 1.28 V, held 0.28 us |
+| 0.4 V, 1 us/V | fired at 1.11 V, held 0.02 us | fired at 0.75 V, held 0.40 us | fired at 0.99 V, held 0.00 us |
+| 1.0 V, 0.1 us/V | fired at 1.00 V, held 0.30 us | not fired | fired at 1.28 V, held 0.23 us |
+| 1.0 V, 1 us/V | fired at 1.11 V, held 0.00 us | not fired | fired at 1.00 V, held 0.00 us |
+| 1.62 V, 0.1 us/V | | | not fired |
+
+With 1 us/V edges VDD takes 0.2 to 0.6 us from the rising threshold to 90 %, so a short hold
+after 90 % still means a release above the rising threshold. The dip to 1.0 V at slow is missed
+(doc/notes/por-fall-detect.md).
+
+## Review runs before the fall detector
+
+`make review-por` at commit 107047c ran the cases that CI leaves out, once, at tt, slow and fast. The dips last
 1 us at their low level. "Fired" tells whether por_b was asserted, and the times count from VDD
 back above 90 %.
 
@@ -117,7 +145,7 @@ fell at 1.67 and 1.63 V, with por_b still high, and the sequencer did not bring 
 the remaining 13 and 24 us. The cause lies outside mr_por and is not found yet (the run saved
 CLK, READY, VDD and por_b only).
 
-## Open weakness
+## Open weakness before the fall detector
 
 The detector reacts within microseconds only while VDD stays near its threshold, because its
 load has a few nanoamperes there. A 1 us dip that stays above about 0.5 V is not seen, and at tt

@@ -39,3 +39,22 @@ Every clock file starts and ends inside a pulse that is shorter than any whole p
 | `empty.txt` | no bytes | error |
 
 The runner also builds its window, option and missing-file cases from these files, so they need no files of their own.
+
+## Supply-dip cases
+
+`tests/test_por_post.tcl` checks `bench/por_post.tcl` on the `por_*.txt` files, which `gen_por_cases.tcl` writes in the layout of the por_dip bench (`v(clk)`, `v(ready)`, `v(vdd)`, `v(xdut.por_b)`, nominal VDD 1.8 V). Every corner of every ramp is a sample, so each crossing is exact. In the base case VDD falls at 3.5 us with 0.1 us/V edges, stays at 0 V for 1 us and is back above 90 % at 4.842 us. por_b is low from 3.55 us and crosses 0.9 V at 5.305 us, READY rises at 7.005 us and CLK at 7.105 us with a 250 ns period.
+
+| File | Content | Expected |
+|------|---------|----------|
+| `por_known.txt` | the base case | hold 0.463 us, low 1.755 us, fired at 1.3 V, edge 2.263 us, READY 2.163 us, no runt, no early edge |
+| `por_runt.txt` | one high pulse after READY cut to 60 ns | as known, 1 runt |
+| `por_early.txt` | a whole CLK pulse at 6.005 us, before READY | edge 1.163 us, 1 early edge |
+| `por_shallow.txt` | a dip to 1.0 V, por_b high throughout | not fired, edge 2.463 us, READY 2.363 us |
+| `por_stuck.txt` | por_b never released | error |
+| `por_no_return.txt` | VDD never comes back | error |
+| `por_ready_low.txt` | READY low before the dip | error |
+| `por_garbled.txt` | a VDD field spelled with the letter O | error |
+| `por_truncated.txt` | last row cut to two fields | error |
+| `por_no_por_column.txt` | no por_b column | error |
+
+The runner also asks for a file that does not exist, which must fail.
