@@ -2,7 +2,17 @@
 # supply: trimmed at 27 C, then VDD held at 1.80, 1.62 and 1.98 V in one transient.
 source [file join [file dirname [info script]] lib.tcl]
 
-lassign [trim_step] code
+# A design review may force the code with --at code=N, which skips the trim step.
+if {[info exists ::env(SIGNOFF_CODE)]} {
+    set code $::env(SIGNOFF_CODE)
+    if {![string is double -strict $code] || $code != int($code) || $code < 0 || $code > 63} {
+        fail "code $code is not a TRIM code"
+    }
+    set code [expr {int($code)}]
+    puts "code = $code"
+} else {
+    lassign [trim_step] code
+}
 
 # Each later level holds 2.5 us, a 0.5 us settling time and a 2.0 us window of more than
 # 6 periods; steps take 100 ns.
