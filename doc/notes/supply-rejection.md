@@ -122,6 +122,24 @@ The supply bench (`signoff sim signoff/moonrise.toml supply --corner C`, extract
 The row is met at every corner. Slow stays above the 0.3 % aim until the comparator keeps its
 tail current at VH at 1.62 V.
 
+## The supply figure over the trim range
+
+The supply bench trims first, so CI sees one code at each corner. `make review-supply-codes`
+runs the same bench at fast with the code forced instead (`--at code=0,32,63`, which the bench
+reads as SIGNOFF_CODE and then skips the trim step). Without `--at code` the bench is unchanged.
+Run on commit 451d9cc, extracted core, fast (ff, 125 C, res and cap low):
+
+| code | f at 1.62 V (MHz) | f at 1.80 V (MHz) | f at 1.98 V (MHz) | dev |
+|---|---|---|---|---|
+| 0 | 6.89586 | 6.88591 | 6.87043 | 0.2248 % |
+| 32 | 5.19425 | 5.18861 | 5.18355 | 0.1087 % |
+| 63 | 3.91422 | 3.91341 | 3.90724 | 0.1576 % |
+
+Every code meets the 0.5 % row and the 0.3 % aim at fast. f falls slightly as VDD rises at every
+code. This matches the over-correction of the logic paths at fast found in attempt 3. Code 0 has the
+shortest period, so the fixed part of the delays weighs most there. Codes at tt and slow were
+not run.
+
 ## The supply figure at slow depends on where its windows lie
 
 To save CPU time, we tried a shorter supply transient: 1.62, 1.98 and then 1.80 V, 1.7 us each,
