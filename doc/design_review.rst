@@ -694,7 +694,8 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
        outputs, so a released capacitor never takes charge from the other one. Leg B goes
        through a delay chain that matches the second firing's logic path. The paths bench and
        the note "Supply row missed at fast" hold the tables. Supply: 0.025 % at tt, 0.379 %
-       at slow, 0.089 % at fast.
+       at slow, 0.089 % at fast. ``make review-supply-codes`` at fast (commit 451d9cc), with
+       the code forced: 0.225, 0.109 and 0.158 % at codes 0, 32 and 63.
      - Met. The bias currents' own supply rejection and the 0.3 % aim at slow are open.
    * - 2
      - CI time on a two-core machine.
