@@ -171,6 +171,70 @@ What was measured:
 - At tt with the reference inputs idle, vh is settled by 2.5 us.
 
 So the current into the ladder's lower part is short by about 0.2 uA at READY and recovers with
-a time constant of about 0.45 us, while IL itself is settled. The path of that current is not
-found yet. The next step is a sense source at each tap of the lower ladder and on each
-reference input, in one run at slow.
+a time constant of about 0.45 us, while IL itself is settled. That run did not find the path
+of the current. The next run follows.
+
+### The cause: the ladder's own time constant
+
+We ran the osc deck at slow by hand again (TRIM 32, extracted core of commit 451d9cc, 5.5 us),
+with 0 V sense sources on each reference switch, on the vh decoupling capacitor and on the
+tree's output, and with every ladder node saved. The bias starts near 1.25 us, phase_rst_b is released at 2.04 us and READY rises at
+2.65 us. From READY on, the periods read 3.1225, 3.1087, 3.1033, 3.1015, 3.1006, 3.1003 and
+3.1002 MHz. Over the same periods vh rose from 0.5062 to 0.5112 V and vl from 0.1491 to
+0.1507 V, so VH - VL/2 rose by 0.97 %.
+
+- The two reference inputs take 43 nA each from vh and return it to vl, the same in the first
+  period after READY and 2 us later. They set the mean shift of vh, not its settling.
+- The vh decoupling capacitor takes 9.5 nA in the first period and 0.7 nA at the end.
+- The current in each ladder segment, from its voltage, rises between the first period and
+  2 us later by 0.02 % at the top, 0.32 % just above tap 32, 0.63 % just below it, 0.93 % at
+  tap 0 and 1.07 % below vl. The current is lost a little at every tap, not at one node.
+- The loss at a tap follows the trim tree. It is smallest at odd taps, whose leaf switch is
+  off, and grows with the number of tree levels that the tap drives through switches that are
+  on. Against an odd tap, taps 2, 6, 10 and so on lose about twice as much, taps 4, 12, 20 and
+  so on four times, taps 8, 24, 40 and 56 seven times and taps 16 and 48 eleven times. Tap 32,
+  which drives the whole path and vh, loses most.
+
+The missing current charges the capacitance of the trim tree, which hangs on the taps. The
+ladder is fed at its top by a current source, so it settles with its whole resistance (about
+140 kOhm at slow) against that capacitance. We checked this on the extracted mr_core alone at
+slow, TRIM 32, with the reference inputs held on vl and IL stepped from 0 to 4.75 uA:
+
+| core variant | time constant of vh | vh within 1 % after the step |
+|---|---|---|
+| as drawn, IL from an ideal source | 0.329 us | 1.54 us |
+| as drawn, IL from the mirror (vbp_l stepped) | 0.329 us | |
+| without the two 0.5 pF MIM decoupling capacitors | 0.263 us | |
+| without the extracted wiring capacitance | 0.255 us | |
+| without both | 0.188 us | |
+| without the tree's 126 nfets (capacitors and wiring kept) | 0.06 to 0.07 us | |
+| as drawn, tt (27 C, 1.8 V) | 0.285 us | 1.33 us |
+| as drawn, fast (125 C, 1.62 V) | 0.246 us | 1.15 us |
+
+The mirror plays no part, and the tree's devices are most of the capacitance, with the
+decoupling capacitors and the wiring making up the rest. At slow READY comes 1.4 us after the
+bias starts, before the ladder is within 1 %, which is the 0.72 % of the first period. The
+tree's widths (4, 6, 8, 12, 16 and 20 um from the leaves to vh, note "Trim tree above 3 kOhm")
+tripled its width for the sake of its resistance, and that note already found the
+longer settling at tt.
+
+Attempt at a mend, not taken. The schematic ladder alone at slow with the same step, and its
+tree resistance at fast, 125 C, 1.62 V, code 63 with the tap at 0.655 V (1 uA drawn from vh
+at the operating point):
+
+| tree widths (um) | time constant of vh | tree resistance |
+|---|---|---|
+| 4, 6, 8, 12, 16, 20 (as built) | 0.253 us | 1.59 kOhm |
+| 2, 3, 8, 12, 16, 20 | 0.204 us | 2.48 kOhm |
+| 2, 3, 4, 6, 8, 10 | 0.169 us | 3.17 kOhm |
+| 2 throughout | 0.141 us | 6.49 kOhm |
+| as built, without the decoupling capacitors | 0.187 us | |
+
+This way of measuring the resistance gives about two thirds of the figures in the tree note
+(1.59 against 2.35 kOhm as built, 6.49 against 9.6 kOhm at W=2), so only the ratios compare. A
+narrower tree buys 20 to 35 % of the time constant for 1.6 to 2 times its resistance, which
+the tree note limits, and the decoupling capacitors filter the reference inputs' charge. Neither
+ends the settling at slow. A mend needs the release to wait until the ladder has settled (about
+1 us more at slow, so wake time grows) or the ladder's top to be precharged at the bias start
+close to IL R, which nothing in the macro provides yet. Nothing was changed. The osc, supply and
+cancel benches were not rerun for this item.
