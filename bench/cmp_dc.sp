@@ -18,16 +18,25 @@ xdut vdd_cmp 0 cap ref vbp_t out mr_cmp
 xload out 0 0 vdd vdd out_load sky130_fd_sc_hd__buf_1
 
 .control
+save all @m.xdut.xtail.msky130_fd_pr__pfet_01v8[id]
 dc vcm 0.05 0.90 0.005
 let i_cmp = -i(vcmp)
 meas dc i_mid find i_cmp at=0.3
 let ratio = i_cmp/i_mid
-* Window from VL - 50 mV to VH(63) plus overshoot plus 80 mV
-meas dc ratio_min min ratio from=0.1 to=0.75
-meas dc ratio_max max ratio from=0.1 to=0.75
+* Window from the lowest VL (0.136 V, fast, -40 C) less 50 mV to VH(63) at slow, -40 C
+* (0.666 V at 1.62 V) plus 21 mV of overshoot plus 80 mV
+meas dc ratio_min min ratio from=0.085 to=0.77
+meas dc ratio_max max ratio from=0.085 to=0.77
 let tail_var_pct = 100*max(1 - ratio_min, ratio_max - 1)
 let tail_vsd = v(vdd) - v(xdut.tail)
-meas dc tail_vsd_min min tail_vsd from=0.1 to=0.75
-print tail_var_pct
+meas dc tail_vsd_min min tail_vsd from=0.085 to=0.77
+* The tail alone, without the stages that share the supply pin
+let i_tail = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[id])
+meas dc tail_mid find i_tail at=0.3
+let tail_ratio = i_tail/tail_mid
+meas dc tail_ratio_min min tail_ratio from=0.085 to=0.77
+meas dc tail_ratio_max max tail_ratio from=0.085 to=0.77
+let tail_only_pct = 100*max(1 - tail_ratio_min, tail_ratio_max - 1)
+print tail_var_pct tail_only_pct
 .endc
 .end
