@@ -14,13 +14,11 @@ xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 save v(clk) v(ready) v(xdut.cmp1) v(xdut.cmp2) v(xdut.xcore.vh) v(xdut.phase_rst_b) v(xdut.xcore.c1) v(xdut.xcore.c2)
 tran 0.1n 9.8u 0 0.6n
 
-* VH AGAINST ITS DC VALUE
-* Before phase_rst_b is released the references do not switch, so vh sits at its DC value.
+* VH WHILE RUNNING
+* The ladder is still settling at the release, so vh before it is no DC reference; the shift
+* against the ladder's own tap voltage needs a run with the references held.
 meas tran t_release when v(xdut.phase_rst_b)=0.8 rise=1
-meas tran vh_dc avg v(xdut.xcore.vh) from={t_release-200n} to={t_release-10n}
 meas tran vh_run avg v(xdut.xcore.vh) from=4u to=9.8u
-let vh_shift_mv = 1000*(vh_run - vh_dc)
-print vh_shift_mv
 
 set wr_vecnames
 set wr_singlescale

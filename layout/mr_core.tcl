@@ -1,10 +1,10 @@
-# mr_core: the five blocks in one row over a routing channel
+# mr_core: the six blocks in one row over a routing channel
 
 # BLOCKS
 # The block scripts share the global namespace, so each one's variables are cleared after it.
 set here [file dirname [info script]]
 set magic_globals [info globals]
-foreach block {mr_cap mr_mirror mr_cmp mr_switch mr_ladder} {
+foreach block {mr_cap mr_mirror mr_refcomp mr_cmp mr_switch mr_ladder} {
     source [file join $here $block.tcl]
     foreach name [info globals] {
         if {$name ni $magic_globals && $name ni {here block magic_globals}} { unset $name }
@@ -22,7 +22,8 @@ set row {
     {mr_mirror xmirror 22 {
         VDD VDD left vbp_c vbp_c left vbp_l vbp_l left ladder_in top left leg_a leg_a left
         leg_b leg_b left vbpc vbpc left}}
-    {mr_switch xswitch 14 {
+    {mr_refcomp xrefcomp 14 {VDD VDD left vbp_c vbp_c left VSS VSS left vh vh right vl vl right}}
+    {mr_switch xswitch 16 {
         dis1 dis1 left dis2 dis2 left sa1 sa1 left sa2 sa2 left sb1 sb1 left sb2 sb2 left sbd sbd left
         r1l r1l left r1h r1h left r2l r2l left r2h r2h left VSS VSS left
         c1 c1 right c2 c2 right leg_a leg_a right leg_b leg_b right vl vl right vh vh right

@@ -1,7 +1,7 @@
 # Drawn core, first cut
 
 The core is drawn in Magic from the kit's device generators, one script for each block under
-layout/, and `make layout` builds build/layout/mr_core.gds. The five blocks stand in one row
+layout/, and `make layout` builds build/layout/mr_core.gds. The six blocks stand in one row
 over a routing channel. Each block pin is carried sideways out of its block, drops on metal3 and
 meets its net's metal4 track in the channel, so a drop and a foreign track only cross.
 
@@ -16,6 +16,7 @@ The figure is from `make layout`, then
 |---|---|
 | mr_cap | 6 x 4 MIM units, ABBA over BAAB, a ring of dummies with both plates on VSS |
 | mr_mirror | main and cascode rows of 12 columns, D A B L A B B A L B A D, one n-well |
+| mr_refcomp | the two W=0.5 L=11.5 sources in one n-well over the sink's nfet pair, vh, the diode node and vl between them |
 | mr_switch | one row of nfets, gate lines below it, capacitor, leg and reference lines above |
 | mr_cmp | PMOS row over NMOS row, internal nodes on lines between them |
 | mr_ladder | resistor string in a serpentine row, trim tree in six rows under its taps |
@@ -40,3 +41,8 @@ signoff run signoff/core.toml --only drc,lvs
 ```
 
 Both DRC decks and LVS pass on mr_core and on each block alone.
+
+`make layout` prints Magic's own count for each cell. For mr_switch it reads 6, and every one
+of them lies inside the kit's generated minimum-length nfet cells, where the gate contact's
+metal1 is under the minimum area (met1.6) while the cell stands alone. In mr_switch each of
+those pads is covered by its gate line, and both flat DRC decks find nothing there.
