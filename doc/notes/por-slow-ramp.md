@@ -1,0 +1,41 @@
+# READY lost on the 100 us supply ramp
+
+At commit 107047c the review ramp (VDD from 0 in 100 us, EN tied high) lost READY at 1.67 V at tt
+and at 1.63 V at fast with por_b high, and the clock did not come back before the end of the run.
+That run saved CLK, READY, VDD and por_b only, so the cause could not be read from it.
+
+## Rerun with the sequencer's pins
+
+We reran the ramp at tt on commit 30d20de with a copy of bench/por_ramp.sp that also saves
+bias_en, bias_ok, phase_rst_b, gate_en, raw_clk, cmp1, cmp2 and the sequencer's ready
+(`signoff sim` of the copy with `--corner tt --at ramp=100u`, 106.1 us). The loss did not occur.
+
+| event | time (us) | VDD (V) |
+|---|---|---|
+| por_b released | 69.32 | 1.25 |
+| bias_en high | 70.04 | 1.26 |
+| bias_ok high | 70.68 | 1.27 |
+| phase_rst_b high | 71.29 | 1.28 |
+| READY high | 71.74 | 1.29 |
+| end of run, READY still high | 106.1 | 1.80 |
+
+bias_ok, phase_rst_b and gate_en did not fall again, and raw_clk ran to the end with periods of
+228 to 253 ns, so the watchdog and the pulse checks never tripped. cmp1 and cmp2 gave two pulses a
+half throughout. The post step of por_ramp gives edge_us = 0.017, runts = 0 and early_edges = 0 on
+this run (hold_us and ready_us are negative, because on a 100 us ramp VDD reaches 90 % after
+READY).
+
+Below 0.5 V the hook's outputs follow VDD at levels that mean nothing (bias_en read high at 0.18 V
+against a threshold of half of VDD), and the adc reads every input as low there. This is not
+a fault of the circuit, so the hook was left as it is.
+
+## Cause
+
+Between 107047c and 30d20de the macro changed in two blocks: mr_phase's leg A steering and the
+longer leg B path (commit ffd3f9f), and the fall detector in mr_por (commit 672c47f). Neither the
+sequencer nor the hook changed. We did not rerun 107047c, because the ramp costs about 35 minutes
+of one thread at each corner, so which change removed the loss is not shown. The old leg A
+steering held the new capacitor through a delay cell whose delay moves with VDD, and it is the
+first place to look if the loss comes back.
+
+The rerun at fast on 30d20de is recorded in signoff/pending.
