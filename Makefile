@@ -129,6 +129,12 @@ review-por: all
 	$(SIGNOFF) sim $(CONFIG) por_dip -j 2 --corner tt,slow,fast --at low=0.4,1.0 --at edge=0.1u,1u --out build/review_por_dip | grep '^por_dip'
 	$(SIGNOFF) sim $(CONFIG) por_dip -j 2 --corner tt,slow,fast --at edge=1u --out build/review_por_dip_slow | grep '^por_dip'
 
+# The supply-detect reset alone under the dips that its fall detector must catch or ignore.
+review-por-alone:
+	$(SIGNOFF) sim review/por.toml por_alone -j 2 --corner slow --at low=0.4,1.0 --at edge=0.1u,1u --out build/review_por_alone_slow | grep '^por_alone'
+	$(SIGNOFF) sim review/por.toml por_alone -j 2 --corner tt,fast --at top=1.98 --at low=1.62 --at edge=0.1u --out build/review_por_alone_step | grep '^por_alone'
+	$(SIGNOFF) sim review/por.toml por_alone -j 2 --corner tt,fast --at low=1.0 --at edge=1u --out build/review_por_alone_dip | grep '^por_alone'
+
 # Comparator and logic delays behind both firings, and the start voltages, at fast at both supply ends.
 review-paths: all
 	$(SIGNOFF) sim $(CONFIG) paths --corner fast --at vdd=1.62,1.98 --out build/review_paths | grep '^paths'
@@ -147,4 +153,4 @@ review-crossings: all
 	done; \
 	[ -z "$$failed" ] || { echo "review-crossings: failed runs in$$failed"; exit 1; }
 
-.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-trim-span review-paths review-crossings
+.PHONY: review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings
