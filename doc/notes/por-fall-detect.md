@@ -54,11 +54,11 @@ slow and fast were not rerun in the macro, because each dip costs 6 to 8 minutes
 
 ## Attempts at the 1.0 V dip at slow
 
-We ran mr_por alone through the por_alone bench of review/por.toml (make review-por-alone runs its cases) (VDD up in 20 us, settled for
-20 us, then one 1 us dip), with this check set: the 1.0 V dip at slow with 0.1 and 1 us/V edges,
-0.4 V at slow, a step from 1.98 to 1.62 V in 0.1 us/V at fast and tt, 1.0 V at fast and tt with
-1 us/V edges, and the release before the dip at fast, 125 C. The attempts add up, each on top of
-the one before.
+We ran mr_por alone on the por_alone bench of review/por.toml, which raises VDD in 20 us, lets
+it settle for 20 us and then makes one 1 us dip (`make review-por-alone` runs its cases). The
+check set was the 1.0 V dip at slow with 0.1 and 1 us/V edges, 0.4 V at slow, a step from 1.98 to
+1.62 V in 0.1 us/V at fast and tt, 1.0 V at fast and tt with 1 us/V edges, and the release before
+the dip at fast, 125 C. The attempts add up, each on top of the one before.
 
 | attempt | change | slow, 1.0 V | mem before the dip (V) | det at most (V) |
 |---|---|---|---|---|
