@@ -58,7 +58,7 @@ We ran mr_por alone on the por_alone bench of review/por.toml, which raises VDD 
 it settle for 20 us and then makes one 1 us dip (`make review-por-alone` runs its cases). The
 check set was the 1.0 V dip at slow with 0.1 and 1 us/V edges, 0.4 V at slow, a step from 1.98 to
 1.62 V in 0.1 us/V at fast and tt, 1.0 V at fast and tt with 1 us/V edges, and the release before
-the dip at fast, 125 C. The attempts add up, each on top of the one before.
+the dip at fast, 125 C. The attempts add up, each on top of the one before. mem and det in the table come from the 0.1 us/V dip with those nodes saved.
 
 | attempt | change | slow, 1.0 V | mem before the dip (V) | det at most (V) |
 |---|---|---|---|---|
