@@ -142,8 +142,7 @@ back above 90 %.
 No case had a runt or a CLK edge before READY. In the 100 us ramps at tt and fast, por_b was
 released at 1.25 and 1.23 V and READY rose 2.4 and 1.9 us later. The clock then ran until READY
 fell at 1.67 and 1.63 V, with por_b still high, and the sequencer did not bring it back within
-the remaining 13 and 24 us. The cause lies outside mr_por and is not found yet (the run saved
-CLK, READY, VDD and por_b only).
+the remaining 13 and 24 us. On commit 30d20de the ramp at tt kept READY to the end of the run (doc/notes/por-slow-ramp.md).
 
 ## Open weakness before the fall detector
 
