@@ -46,11 +46,13 @@ for the dip to 0 V). The dip lasts 1 us at its low level, and times count from V
 | 1.0 V, 0.1 us/V | 1.000 | 0.370 | 2.517 | 0 | 0 |
 | 0.4 V, 1 us/V | 1.144 | 0.089 | 2.289 | 0 | 0 |
 | 1.0 V, 1 us/V | 1.144 | 0.054 | 2.239 | 0 | 0 |
+| 0 V, 1 us/V | 1.144 | 0.138 | 2.489 | 0 | 0 |
 
 Every dip now asserts por_b at tt, where none of the 1 us/V dips did before. With 1 us/V edges
-por_b is released on the way up, above the rising threshold, so its hold after 90 % is under the
-0.1 us that the CI row asks of the 0.1 us/V dip to 0 V. That row does not apply to these cases.
-slow and fast were not rerun in the macro, because each dip costs 6 to 8 minutes of one thread.
+por_b is released on the way up, above the rising threshold, so its hold after 90 % is only 0.05
+to 0.14 us. The 0.1 us minimum of the CI row belongs to the 0.1 us/V dip to 0 V and does not
+apply to these cases. The slow and fast corners were not rerun in the macro, because each dip
+costs 6 to 8 minutes of one thread.
 
 ## Attempts at the 1.0 V dip at slow
 
