@@ -51,8 +51,13 @@ for the dip to 0 V). The dip lasts 1 us at its low level, and times count from V
 Every dip now asserts por_b at tt, where none of the 1 us/V dips did before. With 1 us/V edges
 por_b is released on the way up, above the rising threshold, so its hold after 90 % is only 0.05
 to 0.14 us. The 0.1 us minimum of the CI row belongs to the 0.1 us/V dip to 0 V and does not
-apply to these cases. The slow and fast corners were not rerun in the macro, because each dip
-costs 6 to 8 minutes of one thread.
+apply to these cases. At slow only the 1.0 V dip with 0.1 us/V edges was rerun (`--corner slow --at low=1.0 --at
+edge=0.1u`): por_b fired at 1.000 V and held 0.699 us, the first correct edge came at 3.200 us,
+with no runt and no early edge. This is an artefact of the start. por_dip begins from an
+operating point at the full VDD, which places mem at VDD, while a diode-charged mem lags VDD by
+0.20 V at -40 C even 1 ms after VDD came up (por_alone with a 1 ms hold before the dip, a hand
+run: mem 1.418 V, det at most 0.357 V, not fired). The other dips at slow and all of them at fast
+were not rerun in the macro, because each dip costs 6 to 8 minutes of one thread.
 
 ## Attempts at the 1.0 V dip at slow
 
