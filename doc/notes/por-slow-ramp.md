@@ -38,4 +38,5 @@ of one thread at each corner, so which change removed the loss is not shown. The
 steering held the new capacitor through a delay cell whose delay moves with VDD, and it is the
 first place to look if the loss comes back.
 
-The rerun at fast on 30d20de is recorded in signoff/pending.
+The same rerun at fast on 30d20de stopped at signoff's 30-minute limit for a bench before it ended,
+so fast is not shown yet. Its bench entry needs `minutes = 60`.
