@@ -49,6 +49,14 @@ spare: code 0 at slow gave 4.006 MHz for the slowest sample and code 63 at fast 
 the fastest. Each sample moves by about the same at both corners (-2.4 to +2.1 %), so the range
 would need about 3.5 % more, and steps under 0.95 % give at most 1.3 % more. This stays open.
 
+The limit follows from the step alone. With every step under 0.95 %, codes 0 and 63 can lie at
+most 1.0095^63 = 1.815 apart. The span needed is the ratio of f(32) at fast to f(32) at slow
+(5.1599 / 3.0631 = 1.685 in the run above), times 1.02 at each end for the margin, times the
+samples' own move of 1.024 and 1.021, which gives 1.685 x 1.02^2 x 1.024 x 1.021 = 1.832. No
+spacing of 63 steps under 0.95 % reaches it, so the mismatch samples can only be bracketed with
+the 2 % by narrowing the corner spread itself (the bias's temperature and process terms), not by
+the ladder.
+
 The drift now depends little on the code (1/x moves -543 to -492 ppm/K from code 0 to 63, where
 it moved -321 to -563 before), so the corners come closer together:
 

@@ -25,5 +25,52 @@ gives I = 0.11 uA and C_ref about 38 fF (the comparator's gate, the switch and t
 The relative error of VH - VL is 2 C_ref f (VH - VL) / IL, about 2 % at tt. It depends on the
 code through VH - VL, so it cannot be held under 1 mV of spread over codes 0, 32 and 63 by a
 decoupling capacitor (that changes the ripple, not the mean). A smaller C_ref, a precharge of
-the reference input close to VH from a second tap, or a larger IL are the choices. None is made
-yet.
+the reference input close to VH from a second tap, a larger IL, or a current that returns the
+charge are the choices.
+
+## Return of the charge
+
+mr_refcomp puts the charge back. A pfet source on vbp_c feeds vh, and an equal one feeds an
+nfet diode whose mirror sinks the same current from vl, so the mean current of the reference
+inputs flows back from vl to vh and the ladder carries IL alone again. The disturbance is
+2 C_ref (VH - VL) f, and f is Ic / (2 C (VH - VL/2)), so the return is a fixed fraction of Ic.
+Its code dependence, (VH - VL) / (VH - VL/2), is 0.76, 0.82 and 0.87 at codes 0, 32 and 63.
+
+We ran the osc deck to 6 us at each corner (TRIM forced, mean over 4 to 6 us, extracted core)
+three ways: as it stood at commit 30d20de, with the reference drives held on vl (idle, the
+ladder's own tap voltage), and with mr_refcomp as it is at commit dd92546. The shift is the
+running mean of vh minus its idle value.
+
+| corner | code 0 (mV) | code 32 (mV) | code 63 (mV) | spread (mV) |
+|---|---|---|---|---|
+| tt, no return | -4.60 | -7.17 | -10.58 | 5.98 |
+| slow, no return | -4.07 | -6.51 | -10.07 | 6.00 |
+| fast, no return | -5.84 | -8.78 | -12.62 | 6.78 |
+| tt, mr_refcomp | +1.53 | +1.56 | +1.81 | 0.28 |
+| slow, mr_refcomp | +2.10 | +2.51 | +2.89 | 0.79 |
+| fast, mr_refcomp | +0.59 | +0.31 | -0.18 | 0.77 |
+
+At tt and code 32 the shift is +1.46 mV at 1.62 V and +1.64 mV at 1.98 V, where it moved from
+-1.2 to -7.5 mV without the return.
+
+## Why the shift is not under 1 mV at every corner
+
+The return follows Ic, while the disturbance follows C_ref / C, the ratio of gate and junction
+capacitance to MIM capacitance, which moves over the corners. Fitting each corner on its own,
+the current that flattens the codes is about 0.93 of the six-device W=0.5 source at slow, 1.1 at
+tt and 1.3 at fast. No single fraction of Ic can hold every corner under 1 mV, so we chose the
+one that keeps the spread over codes 0, 32 and 63 under 1 mV at all three. What is left is an
+offset of VH that the trim takes up and that the model reads from the running macro.
+
+## Attempts
+
+| source | tt spread | slow spread | fast spread | run |
+|---|---|---|---|---|
+| ideal 0.104 uA | +0.25 mV at code 32 | | | osc deck at 30d20de with a current source |
+| six W=0.5 L=2 in series, cascode | 0.51 | 0.43 | 1.59 | osc deck at 30d20de with the devices added |
+| one W=0.5 L=11.5 | 0.14 | 1.78 | 1.06 | osc deck with that source in place of the built one (not committed) |
+| six W=0.65 L=2 in series (built) | 0.28 | 0.79 | 0.77 | osc deck at dd92546 |
+
+A single long device carried 12 % more at slow than at tt against the mirror's unit, and the
+narrow L=2 stack tracks the unit better, so the built source is the stack. A return that follows
+C_ref f itself (a switched replica of the reference input) was not tried.
