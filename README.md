@@ -21,6 +21,10 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
                                         CLK, READY
 ```
 
+Inside mr_core, mr_refcomp returns the charge that the reference inputs carry from vh to vl, a
+fixed fraction of Ic, so that VH while running stays within 3 mV of the ladder's own tap
+voltage at every corner (the note "VH while running").
+
 ## Results
 
 All figures below are from one whole run of `bash .ci/run` on a clean clone of commit 849b18d
