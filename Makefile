@@ -120,6 +120,16 @@ review-trim-span: all
 	    low = run ~ /_code_0\.0_/; ok = low ? $$NF >= 4.08 : $$NF <= 3.92; bad += !ok; \
 	    printf "%-40s %8.4f MHz  %s\n", run, $$NF, ok ? "ok" : "MISSED" } END { exit bad > 0 }'
 
+# Mean vh while running against the ladder's own tap voltage (references and charge return
+# held), at codes 0, 32 and 63 at every corner. Each of the 9 pairs must give both figures.
+review-vh-shift: all
+	$(SIGNOFF) sim $(CONFIG) vh_hold -j 4 --corner tt,slow,fast --at code=0,32,63 --at hold=0,1 --out build/review_vh_shift | grep '^vh_hold'
+	grep -H '^vh_mean' build/review_vh_shift/spec/vh_hold/*/run.log | awk '{ n = split($$1, part, "/"); run = part[n - 1]; \
+	    hold = run ~ /_hold_1/; key = run; sub(/_?hold_[01](\.0)?/, "", key); value[key, hold] = $$3; keys[key] = 1 } \
+	    END { for (key in keys) { if (!((key, 0) in value) || !((key, 1) in value)) { print "no pair for " key; bad = 1; continue } \
+	      count++; printf "%-24s vh %.4f V  held %.4f V  shift %+.2f mV\n", key, value[key, 0], value[key, 1], 1000 * (value[key, 0] - value[key, 1]) } \
+	      if (count != 9) { print count " pairs, not 9"; bad = 1 } exit bad }' | sort
+
 # The supply-detect reset beyond its CI cases: the flop's state-loss level, the threshold and
 # current, a 100 us ramp, and 1 us dips to 0.4 and 1.0 V and with 1 us/V edges.
 review-por: all
@@ -173,4 +183,4 @@ review-supply-codes: all
 	done; \
 	[ $$logs -eq $(SUPPLY_RUNS) ] || { echo "review-supply-codes: $$logs runs, not $(SUPPLY_RUNS)"; exit 1; }
 
-.PHONY: review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings
+.PHONY: review-vh-shift review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings
