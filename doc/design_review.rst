@@ -731,10 +731,10 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
      - VH's shift while running, against a 1 mV budget.
      - Cause measured: each reference input carries C (VH - VL) from vh to vl twice a period
        (the note "VH while running", osc deck at tt with the references held idle). mr_refcomp
-       returns a fixed fraction of Ic from vl to vh. Osc deck at commit dd92546, codes 0, 32
-       and 63, against the idle ladder: +1.53 to +1.81 mV at tt, +2.10 to +2.89 at slow,
-       -0.18 to +0.59 at fast, where it was -4.1 to -12.6 mV.
-     - Spread over codes met (0.28, 0.79 and 0.77 mV). The offset of 1.5 to 2.9 mV at tt and
+       returns a fixed fraction of Ic from vl to vh. ``make review-vh-shift`` at commit
+       cac743e, codes 0, 32 and 63, against the held ladder: +1.54 to +1.83 mV at tt, +2.12 to
+       +2.92 at slow, -0.16 to +0.60 at fast, where it was -4.1 to -12.6 mV.
+     - Spread over codes met (0.29, 0.80 and 0.76 mV). The offset of 1.5 to 2.9 mV at tt and
        slow stays, because C_ref / C moves over the corners while the return follows Ic.
    * - 9
      - The supply-detect sweeps and the crossings do not fit in CI.

@@ -36,22 +36,26 @@ inputs flows back from vl to vh and the ladder carries IL alone again. The distu
 2 C_ref (VH - VL) f, and f is Ic / (2 C (VH - VL/2)), so the return is a fixed fraction of Ic.
 Its code dependence, (VH - VL) / (VH - VL/2), is 0.76, 0.82 and 0.87 at codes 0, 32 and 63.
 
-We ran the osc deck to 6 us at each corner (TRIM forced, mean over 4 to 6 us, extracted core)
-three ways: as it stood at commit 30d20de, with the reference drives held on vl (idle, the
-ladder's own tap voltage), and with mr_refcomp as it is at commit dd92546. The shift is the
-running mean of vh minus its idle value.
+`make review-vh-shift` runs the macro to 6 us at each corner and code (extracted core, mean
+over 4 to 6 us) twice: running, and with the reference drives held on vl and the last device of
+each return source cut off, which leaves the ladder's own tap voltage. The shift is the
+difference. The rows without the return are hand runs of the osc deck of commit 30d20de, before
+mr_refcomp, with the reference drives held the same way.
 
 | corner | code 0 (mV) | code 32 (mV) | code 63 (mV) | spread (mV) |
 |---|---|---|---|---|
 | tt, no return | -4.60 | -7.17 | -10.58 | 5.98 |
 | slow, no return | -4.07 | -6.51 | -10.07 | 6.00 |
 | fast, no return | -5.84 | -8.78 | -12.62 | 6.78 |
-| tt, mr_refcomp | +1.53 | +1.56 | +1.81 | 0.28 |
-| slow, mr_refcomp | +2.10 | +2.51 | +2.89 | 0.79 |
-| fast, mr_refcomp | +0.59 | +0.31 | -0.18 | 0.77 |
+| tt, mr_refcomp | +1.54 | +1.58 | +1.83 | 0.29 |
+| slow, mr_refcomp | +2.12 | +2.54 | +2.92 | 0.80 |
+| fast, mr_refcomp | +0.60 | +0.32 | -0.16 | 0.76 |
 
-At tt and code 32 the shift is +1.46 mV at 1.62 V and +1.64 mV at 1.98 V, where it moved from
--1.2 to -7.5 mV without the return.
+The mr_refcomp rows are from `make review-vh-shift` at commit cac743e.
+
+Over the supply, hand runs of the osc deck of commit dd92546 (the same return) at tt and code 32
+gave +1.46 mV at 1.62 V and +1.64 mV at 1.98 V, against the held ladder of commit 30d20de at
+the same supply.
 
 ## Why the shift is not under 1 mV at every corner
 
@@ -69,7 +73,7 @@ offset of VH that the trim takes up and that the model reads from the running ma
 | ideal 0.104 uA | +0.25 mV at code 32 | | | osc deck at 30d20de with a current source |
 | six W=0.5 L=2 in series, cascode | 0.51 | 0.43 | 1.59 | osc deck at 30d20de with the devices added |
 | one W=0.5 L=11.5 | 0.14 | 1.78 | 1.06 | osc deck with that source in place of the built one (not committed) |
-| six W=0.65 L=2 in series (built) | 0.28 | 0.79 | 0.77 | osc deck at dd92546 |
+| six W=0.65 L=2 in series (built) | 0.29 | 0.80 | 0.76 | make review-vh-shift at cac743e |
 
 A single long device carried 12 % more at slow than at tt against the mirror's unit, and the
 narrow L=2 stack tracks the unit better, so the built source is the stack. A return that follows
