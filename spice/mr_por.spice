@@ -16,7 +16,7 @@ xrt8 t7 tap VDD sky130_fd_pr__res_high_po w=0.35 l=1000
 xrb1 tap b1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 MOhm each
 xrb2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrb3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrb4 b3 diode VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrb4 b3 diode VSS sky130_fd_pr__res_high_po w=0.35 l=1400 $ 1.4 MOhm, lowers the ratio so that the rising threshold at sf, -40 C stays under 1.3 V
 xdiode diode diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.1 uA, short so the string charges it fast
 
 * PFET BIAS
@@ -61,6 +61,6 @@ xi2n por_b good_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * and for pbias, which xpcap holds above the fallen VDD for microseconds.
 xmc mem mem VDD mem sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, off once VDD falls
 xmcap mem VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, holds mem through a 1 us dip while it charges det
-xfall det VDD mem VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body on VDD lowers its threshold in a fall and raises it while VDD is steady, against leakage into det at fast, 125 C
+xfall det VDD mem VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body on VDD lowers its threshold in a fall, long against leakage into det at 125 C with fast pfets
 xdk delay det VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the delay node from det itself, while VDD is too low for the decision stages
 .ends mr_por
