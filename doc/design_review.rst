@@ -286,17 +286,17 @@ its open weakness are in doc/notes/por-supply-detect.md.
        every level, a result that depends on the integration (see the note).
    * - Threshold, hysteresis and current
      - ``signoff sim signoff/moonrise.toml por_trip --corner tt,slow,fast``
-     - Rising 1.248, 1.250 and 1.228 V, falling 1.070, 1.053 and 1.093 V, 0.143, 0.090 and
-       0.216 uA at tt, slow and fast. At ss, 125 C: 1.196 and 0.975 V; at ff, -40 C: 1.283 and
-       1.138 V.
+     - Rising 1.208, 1.222 and 1.188 V, falling 1.060, 1.031 and 1.078 V, 0.138, 0.087 and
+       0.211 uA at tt, slow and fast (commit 158ee61). At ss, 125 C: 1.153 and 0.976 V; at
+       ff, -40 C: 1.244 and 1.119 V.
    * - VDD from 0 in 1 us, EN tied high (CI)
      - por_ramp at tt, slow and fast
-     - por_b held 0.75, 2.01 and 0.25 us after VDD reached 90 %, first correct edge 3.02, 4.44
-       and 2.37 us, no runt, no edge before READY.
+     - por_b held 0.84, 2.24 and 0.26 us after VDD reached 90 %, first correct edge 3.02, 4.68
+       and 2.38 us, no runt, no edge before READY (commit 158ee61).
    * - 1 us dip to 0 V, 0.1 us/V edges (CI)
      - por_dip at tt, slow and fast
-     - por_b held 0.54, 1.08 and 0.36 us, first correct edge 2.83, 3.53 and 2.39 us, no runt,
-       no edge before READY.
+     - por_b held 0.62, 1.35 and 0.37 us, first correct edge 2.83, 3.77 and 2.41 us, no runt,
+       no edge before READY (commit 158ee61).
    * - The recover bench's dip to 0.8 V
      - ``signoff sim signoff/moonrise.toml por_dip --at low=0.8 --at edge=0.05u``; recover
      - por_b does not fire at any corner, although the falling threshold lies above 0.8 V,
@@ -637,10 +637,11 @@ input pair meets its widest spread in the skewed cases.
        runs in triode at VL (load VGS 0.54 V). ss_hot misses td1 by 0.07 ns.
    * - mr_por
      - por_trip
-     - Rising 1.196 to 1.321 V (sf_cold), falling 0.934 (fs_cold) to 1.172 V, 0.08 to 0.22 uA.
-     - Works in every case. The margins in the note "Supply-detect reset" (falling 0.8 V above
-       the 0.15 V state-loss level, rising 0.2 V under 1.5 V) are short by 16 mV at fs_cold and
-       21 mV at sf_cold.
+     - Commit 158ee61: rising 1.153 (ss_hot) to 1.271 V (sf_cold), falling 0.976 (ss_hot) to
+       1.134 V, 0.08 to 0.21 uA. With xfall at L=1 (c756f59) fs_hot gave 1.390 V rising.
+     - The margins in the note "Supply-detect reset" (falling 0.8 V above the 0.15 V state-loss
+       level, rising 0.2 V under 1.5 V) are met, by 26 mV at ss_hot and 29 mV at sf_cold (note
+       "Supply-detect thresholds at the crossings").
    * - macro
      - osc
      - f(32) 3.116 (ss_hot), 5.121 (ff_cold), 3.927 (sf_cold), 3.985 (sf_hot), 3.916

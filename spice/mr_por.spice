@@ -2,7 +2,7 @@
 
 * REFERENCE STRING
 * The sense nfet runs at 16 times the current density of the string's diode, so tap must stand
-* a PTAT step (about 0.17 V at tt) above the diode's VGS, and the string ratio of three scales
+* a PTAT step (about 0.17 V at tt) above the diode's VGS, and the string ratio of 2.82 scales
 * that step. Both are 5 V thick-oxide nfets: their VGS of about 0.65 V falls with temperature
 * about as fast as the scaled step rises, which holds the threshold within 0.13 V over the corners.
 xrt1 VDD t1 VDD sky130_fd_pr__res_high_po w=0.35 l=1000 $ upper part over an n-well on VDD, so tap follows fast edges

@@ -12,7 +12,7 @@ it on mr_por alone (VDD dips of 1 us from the corner's VDD, a buf_1 load) and fo
 ## Fix
 
 - A fall detector: mem keeps the last VDD on a 32 fF MIM capacitor through a diode-connected
-  pfet, and xfall (pfet_01v8_lvt 0.42/1, gate on VDD) drives det high once VDD falls about a
+  pfet, and xfall (pfet_01v8_lvt 0.42/1, gate on VDD, now 0.42/4 against its leakage at 125 C) drives det high once VDD falls about a
   threshold under mem. xdk clears the delay node from det itself, because at 0 to 0.4 V the
   decision stages cannot.
 - xap is 0.42/0.5, which cut the undershoot of det to -0.04 V.

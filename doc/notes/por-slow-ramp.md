@@ -38,5 +38,28 @@ of one thread at each corner, so which change removed the loss is not shown. The
 steering held the new capacitor through a delay cell whose delay moves with VDD, and it is the
 first place to look if the loss comes back.
 
-The same rerun at fast on 30d20de stopped at signoff's 30-minute limit for a bench before it ended,
-so fast is not shown yet. Its bench entry needs `minutes = 60`.
+The same rerun at fast on 30d20de stopped at signoff's 30-minute limit for a bench before it ended.
+
+## Rerun at fast
+
+review/por.toml holds the deck as its own bench, por_ramp_pins, with a 90-minute limit, so CI's
+benches keep theirs. We ran it once at fast on commit c756f59, whose circuit is that of main at
+57ce772 (`signoff sim review/por.toml por_ramp_pins --corner fast`, 106.1 us, 34 minutes of wall
+time while one other ngspice ran). READY held to the end.
+
+| event | time (us) | VDD (V) |
+|---|---|---|
+| por_b released | 64.57 | 1.28 |
+| bias_en high | 65.29 | 1.29 |
+| bias_ok high | 65.59 | 1.30 |
+| phase_rst_b high | 66.29 | 1.31 |
+| READY high | 66.67 | 1.32 |
+| end of run, READY still high | 106.1 | 1.98 |
+
+None of bias_en, bias_ok, phase_rst_b, gate_en and READY fell again. raw_clk ran to the end with
+periods of 196.4 to 198.6 ns, and every half of raw_clk after READY held exactly one pulse of cmp1
+and one of cmp2. The post step gives edge_us = 0.141, runts = 0 and early_edges = 0.
+
+Neither corner was rerun on commit 158ee61, which lowers the rising threshold of mr_por by 39 mV at tt and 90 mV at fast
+(note "Supply-detect thresholds at the crossings"), so the sequencer now starts at a lower VDD
+on this ramp. The tt run is also older than the mr_refcomp change of 57ce772.

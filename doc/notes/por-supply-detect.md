@@ -6,9 +6,9 @@ dip with EN tied high starts the sequencer from OFF.
 
 ## Design
 
-- A res_high_po string of 12 MOhm ends in a diode-connected nfet_g5v0d10v5. A sense device of
+- A res_high_po string of 12.4 MOhm ends in a diode-connected nfet_g5v0d10v5. A sense device of
   the same kind, at 16 times the diode's current density, compares tap with the diode, so tap
-  must stand a PTAT step above the diode's VGS. The string ratio of three scales that step, and
+  must stand a PTAT step above the diode's VGS. The string ratio (12.4 over 4.4 MOhm, 2.82) scales that step, and
   the thick-oxide VGS (about 0.65 V at tt) falls with temperature about as fast as the scaled
   step rises.
 - An nfet copy of the diode current feeds a pfet_01v8_lvt mirror, which gives the detector its
@@ -55,16 +55,17 @@ por_b released, and a buf_1 load on its own supply.
 
 | corner | rising (V) | falling (V) | hysteresis (V) | current (uA) |
 |---|---|---|---|---|
-| tt | 1.247 | 1.099 | 0.149 | 0.143 |
-| slow | 1.248 | 1.067 | 0.181 | 0.090 |
-| fast | 1.279 | 1.186 | 0.093 | 0.221 |
+| tt | 1.208 | 1.060 | 0.148 | 0.138 |
+| slow | 1.222 | 1.031 | 0.191 | 0.087 |
+| fast | 1.188 | 1.078 | 0.110 | 0.211 |
 
-With the fall detector the falling threshold at fast is set by xfall (VDD about 0.8 V under its
-peak of 1.98 V), and its leakage into det at 125 C raises the rising threshold by 0.05 V. The
-crossings (ss at 125 C, ff at -40 C) are not rerun yet. The falling threshold stays at least
-0.9 V above the flop's state-loss level, and the rising one at least 0.2 V under 1.5 V. In the
-macro the power bench at fast gives idd_pd = 1.452 uA (`signoff sim signoff/moonrise.toml power
---corner fast`), against 1.447 uA before the fall detector and 1.277 uA with por_b tied high.
+These are from commit 158ee61. We require the falling threshold to stay 0.8 V above the flop's
+state-loss level (at least 0.95 V) and the rising one 0.2 V under 1.5 V (at most 1.30 V). Over
+the crossings of review/crossings.toml the rising threshold lies between 1.153 and 1.271 V and
+the falling one between 0.976 and 1.134 V (note "Supply-detect thresholds at the crossings"). In the macro the
+power bench at fast gives idd_pd = 1.445 uA on 158ee61 (`signoff sim signoff/moonrise.toml power
+--corner fast`), against 1.452 uA with xfall at L=1, 1.447 uA before the fall detector and
+1.277 uA with por_b tied high.
 
 ## Reset in the macro
 
@@ -73,15 +74,17 @@ at every corner. Times count from VDD above 90 %.
 
 | bench, corner | por_b held (us) | first correct edge (us) | READY (us) | runts | edges before READY |
 |---|---|---|---|---|---|
-| por_ramp, tt | 0.760 | 3.011 | 2.886 | 0 | 0 |
-| por_ramp, slow | 2.031 | 4.410 | 4.251 | 0 | 0 |
-| por_ramp, fast | 0.256 | 2.373 | 2.277 | 0 | 0 |
-| por_dip, tt | 0.637 | 2.819 | 2.694 | 0 | 0 |
-| por_dip, slow | 1.353 | 3.753 | 3.594 | 0 | 0 |
-| por_dip, fast | 0.376 | 2.397 | 2.301 | 0 | 0 |
+| por_ramp, tt | 0.842 | 3.024 | 2.896 | 0 | 0 |
+| por_ramp, slow | 2.243 | 4.677 | 4.514 | 0 | 0 |
+| por_ramp, fast | 0.260 | 2.383 | 2.285 | 0 | 0 |
+| por_dip, tt | 0.617 | 2.832 | 2.704 | 0 | 0 |
+| por_dip, slow | 1.348 | 3.768 | 3.606 | 0 | 0 |
+| por_dip, fast | 0.365 | 2.407 | 2.308 | 0 | 0 |
 
-These come from `signoff sim signoff/moonrise.toml por_ramp --corner tt,slow,fast` and the same for
-por_dip, with the fall detector in place. At tt one run took 3.9 minutes (por_ramp) and 5.6
+These come from `signoff sim signoff/moonrise.toml por_ramp --corner C` and the same for
+por_dip, one corner at a time, on commit 158ee61. Before it (xfall at L=1, a 12 MOhm string) the
+hold after the ramp at slow was 2.031 us. The lower bottom ratio lengthens it to 2.243 us, which
+is the figure closest to its 2.5 us limit. At tt one run took 3.9 minutes (por_ramp) and 5.6
 minutes (por_dip) of wall time on one thread. The run logs hold no CPU time, so these are the
 times from deck to post step, while one other ngspice shared the machine.
 
@@ -92,7 +95,7 @@ por_b follows VDD down and back up, and asserts 6 ns after VDD is back, for 1.08
 
 ## The recover dip
 
-The falling threshold (0.98 to 1.14 V) lies above the recover bench's 0.8 V at every corner, and
+The falling threshold (0.98 to 1.13 V) lies above the recover bench's 0.8 V at every corner, and
 the flop's state-loss level (0.15 V) lies far below it. So a slow fall to 0.8 V asserts por_b,
 while a flop that is not reset would still keep its state there.
 

@@ -15,5 +15,6 @@ over the 1.5 V ceiling. The thin-oxide VGS of about 0.44 V cannot balance a PTAT
 
 Fix: the diode, its mirror and the sense device are nfet_g5v0d10v5. Their VGS of about 0.65 V
 falls fast enough with temperature to balance the PTAT part at a string ratio of three. The
-rising threshold is now 1.20 to 1.28 V, and the falling one 0.98 to 1.14 V, over tt, slow,
-fast, ss at 125 C and ff at -40 C (por_trip).
+rising threshold was then 1.20 to 1.28 V, and the falling one 0.98 to 1.14 V, over tt, slow,
+fast, ss at 125 C and ff at -40 C (por_trip). The skewed corners and the fall detector moved it
+later, as the note "Supply-detect thresholds at the crossings" shows.
