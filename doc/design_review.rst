@@ -741,7 +741,7 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
      - The supply-detect sweeps and the crossings do not fit in CI.
      - ``make review-por`` and ``make review-crossings``, with one short case of each reset
        bench in CI.
-     - Crossings run once (section "Crossings"). Four crossing rows are open.
+     - Crossings run once (section "Crossings"). Three crossing rows are open; the supply-detect margins are met (the note "Supply-detect thresholds at the crossings").
    * - 10
      - ``make sim`` failed on a clean clone.
      - The report step reads the sign-off tool's one-line output, .ci/run installs gnuplot,
