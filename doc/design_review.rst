@@ -311,7 +311,10 @@ its open weakness are in doc/notes/por-supply-detect.md.
        back above 90 %. por_b fired only in the dip to 0.4 V with fast edges at tt and fast, and
        in the slow-edge dips to 0.4 and 0 V at fast, so 1 us dips are mostly missed. In the
        100 us ramps at tt and fast READY fell at 1.67 and 1.63 V with por_b released and did not
-       come back within 13 and 24 us, a fault outside mr_por. Both open.
+       come back within 13 and 24 us, a fault outside mr_por. On commit 57d3bae (fall
+       detector, crossing margins and mr_refcomp in) the same ramp held READY from 69.8 and
+       61.9 us to the end at tt and fast (``signoff sim review/por.toml por_ramp_pins``, the
+       note "READY lost on the 100 us supply ramp"). The short dips stay open.
 
 Time-out phase sweep
 --------------------
@@ -712,8 +715,8 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
      - A dip or power-up that leaves the sequencer's flops in any state was reset by nothing
        on the circuit.
      - mr_por drives por_b. por_ramp and por_dip run in CI at every corner.
-     - Short dips are mostly missed (por-short-dips), and the 100 us ramp stalls
-       (por-slow-ramp).
+     - The 100 us ramp holds READY at tt and fast on 57d3bae. The 1 us dip to 1.0 V at slow
+       is missed after three attempts (por-short-dips).
    * - 5
      - The ladder's device count, for simulation time and layout.
      - 618 units and 126 pass gates became 98 resistors and the nfet tree.

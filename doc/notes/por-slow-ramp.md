@@ -60,6 +60,17 @@ None of bias_en, bias_ok, phase_rst_b, gate_en and READY fell again. raw_clk ran
 periods of 196.4 to 198.6 ns, and every half of raw_clk after READY held exactly one pulse of cmp1
 and one of cmp2. The post step gives edge_us = 0.141, runts = 0 and early_edges = 0.
 
-Neither corner was rerun on commit 158ee61, which lowers the rising threshold of mr_por by 39 mV at tt and 90 mV at fast
-(note "Supply-detect thresholds at the crossings"), so the sequencer now starts at a lower VDD
-on this ramp. The tt run is also older than the mr_refcomp change of 57ce772.
+## Rerun on the present circuit
+
+We ran both corners again on commit 57d3bae, which holds the mr_por of 158ee61 and mr_refcomp
+(`signoff sim review/por.toml por_ramp_pins -j 2 --corner tt,fast`, beside a whole CI run).
+READY rose once and held to the end of the run at 106.1 us at both corners.
+
+| corner | READY high (us) | edge_us of the post step | runts | CLK before READY |
+|---|---|---|---|---|
+| tt | 69.78 | 0.080 | 0 | 0 |
+| fast | 61.90 | 0.160 | 0 | 0 |
+
+The loss seen at 107047c is not reproduced on the present circuit. Between 107047c and 30d20de
+only mr_phase's leg A steering (ffd3f9f) and the fall detector of mr_por changed, and which of
+the two removed it was not run.
