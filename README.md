@@ -27,27 +27,37 @@ voltage at every corner (the note "VH while running").
 
 ## Results
 
-All figures below are from one whole run of `bash .ci/run` on a clean clone of commit 849b18d
-with an empty HOME (2284 s wall on 8 cores, 232 CPU-minutes of user and system time, over the
-180 limit; the run of bd7c55e before it took 197.6, see the note "CI time on a two-core
-machine"). Every macro-level row runs with the drawn and extracted core (signoff/core.toml
-passes DRC, LVS and core_freq_tt); the bias, phase control, supply-detect reset and pin cells
-are schematics. The trimmed rows use the code that the trim step picks from f(32) at 27 C and
-the ladder's designed tap ratios, because the real-number model is not built yet.
+All figures below are from one whole run of `bash .ci/run` on a clean clone of commit 57d3bae
+with an empty HOME (2954 s wall on 8 cores, 245 CPU-minutes of user and system time with two
+review simulations running beside it, over the 180 limit; the best run, of bd7c55e, took 197.6,
+see the note "CI time on a two-core machine"). Every macro-level row runs with the drawn and
+extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the bias,
+phase control, supply-detect reset and pin cells are schematics, and the bias rows are from the
+bias block's own schematic bench. The trimmed rows use the code that the trim step picks from
+f(32) at 27 C and the ladder's designed tap ratios (codes 29, 3 and 57 at tt, slow and fast),
+because the real-number model is not built yet.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.982 | | | met |
-| osc_halves | at least 40 | 56 | 43 | 75 | met |
-| supply (%) | 0.5 | 0.025 | 0.286 | 0.089 | met (slow depends on its windows, see signoff/pending) |
-| temp (%) | 2.0 (stretch 1.0) | 0.608 | 0.813 | 0.935 | met, stretch met |
-| cancel (%) | 1.0 | 0.561 | 0.744 | | met |
-| wake (us) | 3.0 | 2.158 | 2.307 | 2.021 | met |
-| recover (us) | 6.0 | 2.019 | 2.169 | 1.880 | met |
-| idd_active (uA) | 90 at tt | 69.38 | | | met |
-| idd_pd (uA) | 2.0 at fast | | | 1.451 | met |
-| duty (%), stretch | 47 to 53 | 50.02 | 49.99 | 50.09 | met |
-| trim, model, sequencer bench and flow rows | | | | | open: not built yet |
+| row | limit | tt | slow | fast | netlist | status |
+|---|---|---|---|---|---|---|
+| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.890 | | | extracted core | met |
+| osc_halves | at least 40 | 55 | 42 | 73 | extracted core | met |
+| supply (%) | 0.5 | 0.159 | 0.291 | 0.083 | extracted core | met (slow depends on its windows, see signoff/pending) |
+| temp (%) | 2.0 (stretch 1.0) | 0.442 | 0.776 | 0.913 | extracted core | met, stretch met |
+| cancel (%) | 1.0 | 0.406 | 0.746 | | extracted core | met |
+| wake (us) | 3.0 | 2.173 | 2.326 | 2.033 | extracted core | met |
+| recover (us) | 6.0 | 2.783 | 3.186 | 2.392 | extracted core | met |
+| idd_active (uA) | 90 at tt | 69.48 | | | extracted core | met |
+| idd_pd (uA) | 2.0 at fast | | | 1.445 | extracted core | met |
+| duty (%), stretch | 47 to 53 | 50.02 | 50.00 | 50.10 | extracted core | met |
+| por_ramp hold (us) | 0.1 to 2.5 | 0.842 | 2.243 | 0.260 | extracted core | met |
+| por_dip hold (us) | see signoff/moonrise.toml | 0.617 | 1.348 | 0.365 | extracted core | met |
+| bias start (us) | see signoff/moonrise.toml | 0.145 | 0.596 | 0.451 | schematic | met |
+| trim, model, sequencer bench and flow rows | | | | | | open: not built yet |
+
+The recovery after the 1 us dip to 0.8 V takes 0.6 to 1.0 us longer than in the run of
+849b18d, because 0.8 V lies under the falling threshold of the supply-detect reset, which now
+catches the dip. The CI's recover deck at tt, rerun with por_b saved, shows por_b low from
+3.37 to 4.85 us.
 
 The rows that are not met, and every part not built yet, are listed in signoff/pending with
 their best figure and reason. CI prints that list at the end of every run.
