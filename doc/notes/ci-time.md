@@ -134,3 +134,11 @@ frequency by 0.02 %.
 The time is spent in the devices of a circuit that runs, not in the solver's settings. What is
 left to cut is the number of simulated microseconds: about 56 whole-macro starts, 18 of them in
 the trim bench's nominal part and its five mismatch samples at each corner.
+
+## Whole run of 57d3bae
+
+`bash .ci/run` on a clean clone of 57d3bae with an empty HOME took 2954 s wall and 245
+CPU-minutes (14644 s user, 59 s system), with two 106 us review simulations of the supply ramp
+running beside it on the same 8 cores for most of the run. The circuit added since 849b18d
+(mr_refcomp's 16 devices, the fall detector of mr_por) is small beside the 688 MOSFETs of a
+whole-macro run, so we read most of the rise as the shared cores; a run alone was not made.
