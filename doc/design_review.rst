@@ -313,7 +313,7 @@ its open weakness are in doc/notes/por-supply-detect.md.
        100 us ramps at tt and fast READY fell at 1.67 and 1.63 V with por_b released and did not
        come back within 13 and 24 us, a fault outside mr_por. On commit 57d3bae (fall
        detector, crossing margins and mr_refcomp in) the same ramp held READY from 69.8 and
-       61.9 us to the end at tt and fast (``signoff sim review/por.toml por_ramp_pins``, the
+       61.9 us to the end at tt and fast (``signoff sim review/por.toml por_ramp_pins --at ramp=100u``, the
        note "READY lost on the 100 us supply ramp"). The short dips stay open.
 
 Time-out phase sweep

@@ -21,6 +21,11 @@ proc device {name type x y args} {
     return [instance list celldef $name]
 }
 
+# DEVICE GEOMETRY
+# Strip k of a generated fet with nf fingers, and its gate pad's height over the centre
+proc strip_x {x l nf k} { return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}] }
+proc pad_y {w} { return [expr {$w / 2.0 + 0.275}] }
+
 # CONTACTS
 # A guard ring's local interconnect is exactly one contact wide, so it gets no pad of its own.
 proc ring_tie {x y} {
@@ -45,6 +50,13 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect m4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Small pads fit the two strips of a minimum-length device.
+proc strip_via {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # WIRES

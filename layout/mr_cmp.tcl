@@ -19,10 +19,8 @@ set invn_w 0.5
 set inv_l 0.15
 
 # DEVICE GEOMETRY
-# Strip k of a device with nf fingers, its gate pad height, and its half extents
-proc strip_x {x l nf k} { return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}] }
+# Finger k and the half extents of a device with nf fingers
 proc finger_x {x l nf k} { return [expr {$x + ($k + 0.5 - $nf / 2.0) * ($l + 0.29)}] }
-proc pad_y {w} { return [expr {$w / 2.0 + 0.275}] }
 proc pfet_half {l nf} { return [expr {$nf * ($l + 0.29) / 2.0 + 0.835}] }
 proc nfet_half {l nf} { return [expr {$nf * ($l + 0.29) / 2.0 + 0.78}] }
 
@@ -33,11 +31,6 @@ proc gate_wire {x y_pad direction y_to} {
 }
 proc pad_patch {x y_pad direction} {
     rect m1 [expr {$x - 0.145}] [expr {$y_pad - 0.115 * $direction}] [expr {$x + 0.145}] [expr {$y_pad + 0.185 * $direction}]
-}
-proc strip_via {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # ROWS AND LINES

@@ -7,15 +7,6 @@ set p_count 6
 set n_w 1.0
 set n_l 8
 
-# DEVICE GEOMETRY
-proc strip_x {x l k} { return [expr {$x + ($k - 0.5) * ($l + 0.29)}] }
-proc pad_y {w} { return [expr {$w / 2.0 + 0.275}] }
-proc strip_via {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # ROWS AND LINES
 # Guard rings of neighbours sit side by side in one n-well, as in the mirror.
 set gap 1.5
@@ -42,8 +33,8 @@ foreach {stack drain} {sh vh sd drain} {
     for {set k 1} {$k <= $p_count} {incr k} {
         set x [expr {(2 * $column + 1) * $p_half_x}]
         device x$stack$k sky130_fd_pr__pfet_01v8 $x $y_p w $p_w l $p_l nf 1
-        set x_source [strip_x $x $p_l 0]
-        set x_drain [strip_x $x $p_l 1]
+        set x_source [strip_x $x $p_l 1 0]
+        set x_drain [strip_x $x $p_l 1 1]
         strip_via $x_source 0
         strip_via $x_drain 0
         if {$k == 1} {
@@ -72,8 +63,8 @@ set x_nd [expr {$n_half_x + 1.0}]
 set x_ns [expr {$x_nd + 2 * $n_half_x + $gap}]
 foreach {name x drain} [list nd $x_nd drain ns $x_ns vl] {
     device x$name sky130_fd_pr__nfet_01v8 $x $y_n w $n_w l $n_l nf 1
-    set x_drain [strip_x $x $n_l 0]
-    set x_source [strip_x $x $n_l 1]
+    set x_drain [strip_x $x $n_l 1 0]
+    set x_source [strip_x $x $n_l 1 1]
     via1 $x_drain $y_n
     via2 $x_drain $y_n
     vwire m3 $x_drain $y_n $y_line($drain)
@@ -99,7 +90,7 @@ set x_start -1.0
 set x_end [expr {$x_right + 1.0}]
 foreach net {VDD VSS} { hwire m2 $y_line($net) $x_start $x_end 0.5 }
 foreach net {vbp_c vh vl} { hwire m2 $y_line($net) $x_start $x_end 0.4 }
-hwire m2 $y_line(drain) [expr {[strip_x $x_nd $n_l 0] - 0.3}] [expr {$x_last(sd) + 0.3}] 0.4
+hwire m2 $y_line(drain) [expr {[strip_x $x_nd $n_l 1 0] - 0.3}] [expr {$x_last(sd) + 0.3}] 0.4
 
 # PINS
 foreach net {VDD VSS} {

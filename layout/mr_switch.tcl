@@ -43,13 +43,6 @@ foreach net $analog_nets {
     incr index
 }
 
-# Small pads fit the two strips of a minimum-length device.
-proc strip_via {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Up from a strip on metal2, across to x_drop, and up on metal3 to the net's line
 proc to_line {x_strip x_drop y_jog net} {
     global y_bus

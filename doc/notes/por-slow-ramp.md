@@ -42,8 +42,10 @@ The same rerun at fast on 30d20de stopped at signoff's 30-minute limit for a ben
 
 ## Rerun at fast
 
-review/por.toml holds the deck as its own bench, por_ramp_pins, with a 90-minute limit, so CI's
-benches keep theirs. We ran it once at fast on commit c756f59, whose circuit is that of main at
+review/por.toml holds the ramp deck as a bench of its own, por_ramp_pins, with a 90-minute limit,
+so CI's benches keep theirs. The runs below used a copy of por_ramp.sp with the sequencer's pins
+saved and a 100 us ramp. The CI deck now saves the same pins, so the copy is gone and the bench
+is run with `--at ramp=100u`. We ran it once at fast on commit c756f59, whose circuit is that of main at
 57ce772 (`signoff sim review/por.toml por_ramp_pins --corner fast`, 106.1 us, 34 minutes of wall
 time while one other ngspice ran). READY held to the end.
 
@@ -63,7 +65,8 @@ and one of cmp2. The post step gives edge_us = 0.141, runts = 0 and early_edges 
 ## Rerun on the present circuit
 
 We ran both corners again on commit 57d3bae, which holds the mr_por of 158ee61 and mr_refcomp
-(`signoff sim review/por.toml por_ramp_pins -j 2 --corner tt,fast`, beside a whole CI run).
+(`signoff sim review/por.toml por_ramp_pins -j 2 --corner tt,fast` with the copy, beside a whole
+CI run).
 READY rose once and held to the end of the run at 106.1 us at both corners.
 
 | corner | READY high (us) | edge_us of the post step | runts | CLK before READY |
