@@ -166,12 +166,8 @@ review-crossings: all
 # The supply bench at fast with the code forced to both ends and the middle instead of trimmed.
 # The supply row's verdict at a forced code is only printed: the target fails when a run failed,
 # which leaves no dev_pct in its log.
-SUPPLY_CODES := 0,32,63
-COMMA := ,
-SUPPLY_RUNS := $(words $(subst $(COMMA), ,$(SUPPLY_CODES)))
-
 review-supply-codes: all
-	-$(SIGNOFF) sim $(CONFIG) supply --corner fast --at code=$(SUPPLY_CODES) -j 2 --out build/review_supply_codes \
+	-$(SIGNOFF) sim $(CONFIG) supply --corner fast --at code=0,32,63 -j 2 --out build/review_supply_codes \
 	    > build/review_supply_codes.log 2>&1
 	@grep -E '^(supply |row )' build/review_supply_codes.log
 	@logs=0; for log in build/review_supply_codes/spec/supply/*/command.log; do \
@@ -181,6 +177,6 @@ review-supply-codes: all
 	      printf "code %2d  f162 %s  f180 %s  f198 %s MHz  dev_pct %s\n", value["code"], value["f162_mhz"], value["f180_mhz"], value["f198_mhz"], value["dev_pct"] }' \
 	    $$log || { echo "review-supply-codes: no figures in $$log"; exit 1; }; \
 	done; \
-	[ $$logs -eq $(SUPPLY_RUNS) ] || { echo "review-supply-codes: $$logs runs, not $(SUPPLY_RUNS)"; exit 1; }
+	[ $$logs -eq 3 ] || { echo "review-supply-codes: $$logs runs, not 3"; exit 1; }
 
 .PHONY: review-vh-shift review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings

@@ -75,6 +75,6 @@ offset of VH that the trim takes up and that the model reads from the running ma
 | one W=0.5 L=11.5 | 0.14 | 1.78 | 1.06 | osc deck with that source in place of the built one (not committed) |
 | six W=0.65 L=2 in series (built) | 0.29 | 0.80 | 0.76 | make review-vh-shift at cac743e |
 
-A single long device carried 12 % more at slow than at tt against the mirror's unit, and the
+A single long device carried about 10 % more at slow than at tt against the mirror's unit, and the
 narrow L=2 stack tracks the unit better, so the built source is the stack. A return that follows
 C_ref f itself (a switched replica of the reference input) was not tried.
