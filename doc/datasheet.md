@@ -40,7 +40,7 @@ The sequencer's share of the active current (7.4 uA) is OpenSTA's estimate from 
 
 ## Trim
 
-A higher code is slower. The ladder's 63 res_high_po segments give steps between 0.914 and 0.932 % at tt, slow and fast by design. Until the real-number model picks the code, the trim step picks it from f(32) and the designed ratios, which are tt values, so the trimmed frequency at slow and fast lies 0.5 % under and 0.7 % over 4.00 MHz in the run above. With nominal parts codes 0 and 63 reach 2.6 % beyond 4.00 MHz at slow and 2.7 % at fast; the mismatch samples can need more than 63 steps under 0.95 % can span (the note "Trim range too narrow for the corners, and fine steps that did not track").
+A higher code is slower. The ladder's 63 res_high_po segments give steps between 0.914 and 0.932 % at tt, slow and fast by design. Until the real-number model picks the code, the trim step picks it from f(32) and the designed ratios, which are tt values, so the trimmed frequency at slow and fast lies 0.5 % under and 0.7 % over 4.00 MHz in the run above. With nominal parts codes 0 and 63 reach 2.6 % beyond 4.00 MHz at slow and 2.7 % at fast (osc at 27 C on the schematic core, recorded with commit 6225728); the mismatch samples can need more than 63 steps under 0.95 % can span (the note "Trim range too narrow for the corners, and fine steps that did not track").
 
 ## Waveforms
 
