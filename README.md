@@ -29,8 +29,9 @@ voltage at every corner (the note "VH while running").
 
 All figures below are from one whole run of `bash .ci/run` on a clean clone of commit 57d3bae
 with an empty HOME (2954 s wall on 8 cores, 245 CPU-minutes of user and system time with two
-review simulations running beside it, over the 180 limit; the best run, of bd7c55e, took 197.6,
-see the note "CI time on a two-core machine"). Every macro-level row runs with the drawn and
+review simulations running beside it, over the 180 limit; the run of 7e095c7, with the same
+circuits and figures, took 273 alone, and the best run, of bd7c55e, took 197.6, see the note
+"CI time on a two-core machine"). Every macro-level row runs with the drawn and
 extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the bias,
 phase control, supply-detect reset and pin cells are schematics, and the bias rows are from the
 bias block's own schematic bench. The trimmed rows use the code that the trim step picks from

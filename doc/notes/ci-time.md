@@ -135,10 +135,16 @@ The time is spent in the devices of a circuit that runs, not in the solver's set
 left to cut is the number of simulated microseconds: about 56 whole-macro starts, 18 of them in
 the trim bench's nominal part and its five mismatch samples at each corner.
 
-## Whole run of 57d3bae
+## Whole runs of 57d3bae and 7e095c7
 
-`bash .ci/run` on a clean clone of 57d3bae with an empty HOME took 2954 s wall and 245
-CPU-minutes (14644 s user, 59 s system), with two 106 us review simulations of the supply ramp
-running beside it on the same 8 cores for most of the run. The circuit added since 849b18d
-(mr_refcomp's 16 devices, the fall detector of mr_por) is small beside the 688 MOSFETs of a
-whole-macro run, so we read most of the rise as the shared cores; a run alone was not made.
+`bash .ci/run` on a clean clone with an empty HOME:
+
+| commit | wall (s) | CPU-minutes | beside it |
+|---|---|---|---|
+| 57d3bae | 2954 | 245 (14644 s user, 59 s system) | two 106 us review simulations of the supply ramp |
+| 7e095c7 | 2711 | 273 (16311 s user, 56 s system) | nothing of ours |
+
+The two commits simulate the same circuits and gave the same figures, yet the run alone took
+more CPU time than the run that shared its cores, so the machine's own speed moves more than
+anything added since 849b18d (mr_refcomp's 16 devices, the fall detector of mr_por). Both runs
+are over the 180 limit.
