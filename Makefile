@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
+include mk/model.mk
 
 # BUILD
 all: seq $(SEQ_DIR)/seq_power.txt layout
@@ -55,9 +56,10 @@ layout:
 # TESTS
 test: all meas-test ladder-check signoff
 
-meas-test:
+meas-test: model
 	tclsh tests/test_meas.tcl
 	tclsh tests/test_por_post.tcl
+	tclsh tests/test_model.tcl
 
 ladder-check:
 	mkdir -p build

@@ -1,6 +1,6 @@
 # Clock measurement cases
 
-These files are the inputs of `tests/test_meas.tcl`, which checks `meas/clock.tcl`. Every file here except this note and `gen_cases.tcl` is written by that generator. We rerun it from the project root after changing a case:
+These files are the inputs of `tests/test_meas.tcl`, which checks `meas/clock.tcl`. Every file here apart from this note, the generators and the `por_*` and `model_*` files is written by that generator. We rerun it from the project root after changing a case:
 
 ```
 tclsh tests/cases/gen_cases.tcl
@@ -58,3 +58,25 @@ The runner also builds its window, option and missing-file cases from these file
 | `por_no_por_column.txt` | no por_b column | error |
 
 The runner also asks for a file that does not exist, which must fail.
+
+## Model parameter cases
+
+`tests/test_model.tcl` runs the model's all-codes sweep (`make model`) on the `model_*.txt` files, which `gen_model_cases.tcl` writes in the model's parameter format (`tclsh tests/cases/gen_model_cases.tcl` from the project root). In the plain case both sides have C 3 pF, Ic 10 uA, m 2 and VL 0.15 V, VH rises 5 mV a code to 0.5 V at code 32, and every delay, offset and start voltage is zero. The other cases change it as listed. The expected frequencies are computed by hand in the runner.
+
+| File | Content | Expected |
+|------|---------|----------|
+| `model_plain.txt` | the plain case | 6.289308, 3.921569 and 2.873563 MHz at codes 0, 32 and 63 |
+| `model_terms.txt` | equal sides with m 3, VosL 10 mV, Vstart 30 mV, dVH 4 mV, VosH 6 mV, td1 4 ns, tlog1 1 ns, td2 6 ns and tlog2 2 ns | 116 ns a half, 4.310345 MHz at code 32 |
+| `model_sides_ab.txt` | side 2 with C 2 pF, Ic 8 uA, m 4, VosL 10 mV, Vstart 20 mV, VosH 5 mV, td1 2 ns, tlog1 1 ns, td2 4 ns and tlog2 3 ns | halves of 127.5 and 93 ns, 4.535147 MHz at code 32 |
+| `model_sides_ba.txt` | the same with the sides swapped | as `model_sides_ab.txt` |
+| `model_missing_key.txt` | no tlog2_2 | error |
+| `model_missing_code.txt` | no vosh2 at code 40 | error |
+| `model_duplicate.txt` | vl given twice | error |
+| `model_unknown_key.txt` | an unknown key, vlow | error |
+| `model_garbled_number.txt` | ic1 spelled with the letter O | error |
+| `model_garbled_nan.txt` | vh at code 32 is nan | error |
+| `model_bad_code.txt` | a td2_1 line for code 64 | error |
+| `model_extra_field.txt` | m2 with two values | error |
+| `model_truncated.txt` | a dvh line cut after its code | error |
+
+The runner also runs the plain case with `+periods=9`, asks for a file that does not exist and runs without `+params`, and the last two must fail.
