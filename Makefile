@@ -10,7 +10,7 @@ include mk/seq.mk
 include mk/model.mk
 
 # BUILD
-all: seq $(SEQ_DIR)/seq_power.txt layout
+all: seq $(SEQ_DIR)/seq_power.txt layout model
 
 $(SEQ_DIR)/seq_power.txt: $(SEQ_DIR)/mr_seq_synth.v rtl/seq_power.tcl
 	PDK_ROOT=$(SEQ_PDK_ROOT) sta -no_init -no_splash -exit rtl/seq_power.tcl > $@.tmp

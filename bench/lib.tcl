@@ -2,6 +2,7 @@
 set ::bench_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::bench_root meas clock.tcl]
 source [file join $::bench_root bench pulses.tcl]
+source [file join $::bench_root bench blocks.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -277,39 +278,14 @@ proc macro_mhz {name code {temp ""} {extra ""}} {
     return $f
 }
 
-# TRIM STEP
-# Until the real-number model exists, the code comes from f(32) at 27 C and the ladder's
-# designed tap ratios: f(code) = f(32) x(32) / x(code), with x = R(tap) - R(VL)/2 in ohms.
-proc ladder_ratios {} {
-    set text [slurp [file join $::bench_root spice mr_ladder.spice]]
-    if {![regexp -line {^\* units: ohm at tt, 27 C, r_vl=([0-9.]+)$} $text -> r_vl]} {
-        fail "spice/mr_ladder.spice has no unit line"
-    }
-    set taps [regexp -all -inline -line {^\* +(\d+): +([0-9.]+) +[0-9.]+$} $text]
-    if {[llength $taps] != 192} {
-        fail "spice/mr_ladder.spice has [expr {[llength $taps] / 3}] taps, not 64"
-    }
-    set x {}
-    set expected 0
-    foreach {- code ohms} $taps {
-        if {$code != $expected} {
-            fail "spice/mr_ladder.spice lists tap $code where tap $expected belongs"
-        }
-        lappend x [expr {$ohms - $r_vl / 2.0}]
-        incr expected
-    }
-    set ratios {}
-    foreach value $x {
-        lappend ratios [expr {[lindex $x 32] / $value}]
-    }
-    return $ratios
-}
-
-proc pick_code {f32 {target 4.0}} {
+# TRIM
+# The real-number model, fed by this corner's block decks at 27 C and the corner's supply,
+# picks the code nearest 4.00 MHz. Returns the code, f at every code and the parameters.
+proc nearest_code {f {target 4.0}} {
     set best ""
     set code 0
-    foreach ratio [ladder_ratios] {
-        set error [expr {abs($f32 * $ratio - $target)}]
+    foreach mhz $f {
+        set error [expr {abs($mhz - $target)}]
         if {$best eq "" || $error < $best} {
             set best $error
             set chosen $code
@@ -319,33 +295,105 @@ proc pick_code {f32 {target 4.0}} {
     return $chosen
 }
 
-# f(32) at 27 C and the corner's supply, then the code for 4.00 MHz, set in the same transient.
-# f(32) only picks the code, so 2 periods do; a code step is 0.9 %. TRIM then moves while the
-# macro runs: the taps settle for 0.3 us, then f(code) is measured over 4 periods, and
-# runts or a READY fall anywhere after READY are printed, since the change must cause neither.
-# Returns the code and f(code) in MHz.
-set ::trim_settle 0.3e-6
-set ::pick_periods 2
+proc model_trim {} {
+    lassign [model_sweep [model_parameters]] f p
+    set code [nearest_code $f]
+    print_parameters $p
+    puts "model_code = $code"
+    puts [format "f_model_mhz = %.5f" [lindex $f $code]]
+    return [list $code $f $p]
+}
 
-proc trim_step {} {
+# LADDER SETTLING AFTER A TRIM CHANGE
+# The bias, mirror, ladder and charge return at 27 C, TRIM stepped between two codes at 20 ns.
+# The wait is the last time vh is more than 0.5 mV from its value at the end, 3 us later.
+proc ladder_settle {from to} {
     set vdd $::env(SIGNOFF_VDD)
-    write_deck trim [macro_netlist 32] 27
+    set sources {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set old [expr {(($from >> $bit) & 1) * $vdd}]
+        set new [expr {(($to >> $bit) & 1) * $vdd}]
+        lappend sources "vtrim$bit trim_src$bit 0 pwl(0 $old 20n $old 21n $new)" "rtrim$bit trim_src$bit trim$bit 1k" \
+            "vtrim_b$bit trim_b_src$bit 0 pwl(0 [expr {$vdd - $old}] 20n [expr {$vdd - $old}] 21n [expr {$vdd - $new}])" \
+            "rtrim_b$bit trim_b_src$bit trim_b$bit 1k"
+    }
+    set body [join [list [bias_mirror_text 0.3 0.3 top] {*}$sources \
+        "xladder vdd 0 top vl vh trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 mr_ladder" \
+        "xrefcomp vdd 0 vbp_c vh vl mr_refcomp" \
+        ".control" "save v(vh)" "tran 1n 3u 0 5n" \
+        "set wr_vecnames" "set wr_singlescale" "wrdata ladder_settle.txt v(vh)" ".endc"] \n]
+    block_deck ladder_settle $body
+    run_deck ladder_settle
+    set columns [wrdata_columns [file join $::env(SIGNOFF_DIR) ladder_settle.txt]]
+    set times [dict get $columns time]
+    set vh [dict get $columns v(vh)]
+    if {[lindex $times end] < 2.99e-6} {
+        fail "ladder_settle ended at [lindex $times end] s"
+    }
+    set final [lindex $vh end]
+    set wait 0.0
+    foreach t $times v $vh {
+        if {abs($v - $final) > 0.5e-3} {
+            set wait $t
+        }
+    }
+    if {$wait > 2.5e-6} {
+        fail "vh was still more than 0.5 mV from its end value at [expr {$wait * 1e6}] us"
+    }
+    return [expr {max($wait - 20e-9, 0.0)}]
+}
+
+# THE TRIM RUN
+# The macro starts at the model's code at 27 C and the corner's supply, and f is measured over
+# the trim step's periods after READY; trim.model_err_pct compares it with the model there.
+# A nominal part keeps that code. A mismatch sample's offsets and tap ratios are not in the
+# block decks, so the measured f calibrates the model's sweep, the calibrated sweep picks the
+# code again, and where it differs TRIM moves in the same transient; no window opens before
+# vh has settled within 0.5 mV. Runts or a READY fall after READY are printed, since the change
+# must cause neither.
+set ::trim_target 4.0
+
+proc trim_run {} {
+    set vdd $::env(SIGNOFF_VDD)
+    lassign [model_trim] code f p
+    set f32 [lindex $f 32]
+    set lowest [tcl::mathfunc::min {*}$f]
+    set highest [tcl::mathfunc::max {*}$f]
+    set step 0.0
+    for {set k 1} {$k < 64} {incr k} {
+        set step [expr {max($step, abs([lindex $f $k] / [lindex $f [expr {$k - 1}]] - 1))}]
+    }
+    puts [format "lo_ratio = %.5f\nhi_ratio = %.5f\nstep_pct = %.4f" \
+        [expr {$lowest / $f32}] [expr {$highest / $f32}] [expr {100 * $step}]]
+
+    write_deck trim [macro_netlist $code] 27
     session_open trim
     set t_ready [session_ready $vdd]
-    set f32 [session_mhz $vdd [expr {$t_ready + $::settle}] $::pick_periods 300e-9]
-    set code [pick_code $f32]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        session_send "alter vtrim$bit dc = [expr {(($code >> $bit) & 1) * $vdd}]"
-    }
+    set f_model [lindex $f $code]
+    set f_start [session_mhz $vdd [expr {$t_ready + $::settle}] $::periods [expr {1e-6 / $f_model}]]
+    set ratio [expr {$f_start / $f_model}]
+    puts [format "model_err_pct = %.4f" [expr {100 * abs($f_start / $f_model - 1)}]]
+    puts [format "f_start_mhz = %.5f" $f_start]
+
+    set final $code
     set t_change $::session(now)
-    set ratio [lindex [ladder_ratios] $code]
-    set f_code [session_mhz $vdd [expr {$t_change + $::trim_settle}] $::periods [expr {1e-6 / ($f32 * $ratio)}]]
-    lassign [session_upsets $vdd $t_ready $t_change $f32 $f_code] runts falls
+    set f_final $f_start
+    if {$::env(SIGNOFF_SEED) ne ""} {
+        set final [nearest_code [lmap mhz $f {expr {$mhz * $ratio}}]]
+        puts [format "calibration = %.5f" $ratio]
+    }
+    if {$final != $code} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            session_send "alter vtrim$bit dc = [expr {(($final >> $bit) & 1) * $vdd}]"
+        }
+        set wait [ladder_settle $code $final]
+        puts [format "settle_us = %.4f" [expr {$wait * 1e6}]]
+        set f_final [session_mhz $vdd [expr {$t_change + $wait}] $::periods [expr {1e-6 / ($ratio * [lindex $f $final])}]]
+    }
+    lassign [session_upsets $vdd $t_ready $t_change $f_start $f_final] runts falls
     session_close
-    puts [format "f32_mhz = %.5f" $f32]
-    puts "code = $code"
-    puts [format "change_us = %.4f" [expr {$t_change * 1e6}]]
+    puts "code = $final"
     puts "change_runts = $runts"
     puts "change_ready_falls = $falls"
-    return [list $code $f_code]
+    puts [format "f_mhz = %.5f" $f_final]
 }

@@ -1,30 +1,42 @@
 #!/usr/bin/env tclsh
-# supply: trimmed at 27 C, then VDD held at 1.80, 1.62 and 1.98 V in one transient.
+# supply: the model's code from the block decks at 27 C, then the macro at the corner's
+# temperature in one transient, with VDD at 1.80, 1.62 and 1.98 V.
 source [file join [file dirname [info script]] lib.tcl]
 
-# A design review may force the code with --at code=N, which skips the trim step.
+# A design review may force the code with --at code=N, which skips the model.
 if {[info exists ::env(SIGNOFF_CODE)]} {
     set code $::env(SIGNOFF_CODE)
     if {![string is double -strict $code] || $code != int($code) || $code < 0 || $code > 63} {
         fail "code $code is not a TRIM code"
     }
     set code [expr {int($code)}]
-    puts "code = $code"
 } else {
-    lassign [trim_step] code
+    lassign [model_trim] code
 }
+puts "code = $code"
 
-# Each later level holds 2.5 us, a 0.5 us settling time and a 2.0 us window of more than
-# 6 periods; steps take 100 ns.
-set source "vvdd vdd 0 pwl(0 1.8 4.3u 1.8 4.4u 1.62 6.9u 1.62 7.0u 1.98 9.5u 1.98)"
-write_deck supply [macro_body $code 9.5u $source]
-run_deck supply
-set file [file join $::env(SIGNOFF_DIR) supply.txt]
-file rename -force [file join $::env(SIGNOFF_DIR) wave.txt] $file
-set t_ready [after_ready $file 1.8]
-set f180 [file_mhz $file 1.8 [expr {$t_ready + $::settle}] 4.3u $::periods]
-set f162 [file_mhz $file 1.62 4.9u 6.9u $::periods]
-set f198 [file_mhz $file 1.98 7.5u 9.5u $::periods]
-set deviation [expr {100 * max(abs($f162 / $f180 - 1), abs($f198 / $f180 - 1))}]
-puts [format "f162_mhz = %.5f\nf180_mhz = %.5f\nf198_mhz = %.5f" $f162 $f180 $f198]
+# LEVELS
+# VDD moves in 100 ns, and each later window opens 0.5 us after the move, because the bias and
+# the ladder follow the supply with the ladder's own time constant.
+set ramp 0.1e-6
+set wait 0.5e-6
+set source "vvdd vdd 0 pwl(0 1.8 1 1.8)"
+write_deck supply [macro_netlist $code $source]
+session_open supply
+set t_ready [session_ready 1.8]
+set f(1.80) [session_mhz 1.8 [expr {$t_ready + $::settle}] $::periods 250e-9]
+set points {0 1.8}
+set level 1.8
+foreach next {1.62 1.98} {
+    set start $::session(now)
+    lappend points $start $level [expr {$start + $ramp}] $next
+    session_send "alter @vvdd\[pwl\] = \[ [join $points] 1 $next \]"
+    set f($next) [session_mhz $next [expr {$start + $ramp + $wait}] $::periods [expr {1e-6 / $f(1.80)}]]
+    set level $next
+}
+session_close
+puts [format "sim_us = %.3f" [expr {$::session(now) * 1e6}]]
+
+set deviation [expr {100 * max(abs($f(1.62) / $f(1.80) - 1), abs($f(1.98) / $f(1.80) - 1))}]
+puts [format "f162_mhz = %.5f\nf180_mhz = %.5f\nf198_mhz = %.5f" $f(1.62) $f(1.80) $f(1.98)]
 puts [format "dev_pct = %.4f" $deviation]

@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
-# temp: trimmed at 27 C, then the same code at -40, 85 and 125 C.
-# The trim step ends with the chosen code at 27 C and the corner's supply, which is the
-# 27 C point of this bench.
+# temp: the model's code from the block decks at 27 C, then the macro at that code at 27, -40,
+# 85 and 125 C and the corner's supply.
 source [file join [file dirname [info script]] lib.tcl]
 
-lassign [trim_step] code f(27)
-foreach temp {-40 85 125} {
+lassign [model_trim] code
+puts "code = $code"
+set simulated 0
+foreach temp {27 -40 85 125} {
     set f($temp) [macro_mhz temp_[string map {- m} $temp] $code $temp]
+    set simulated [expr {$simulated + $::session(now)}]
 }
+puts [format "sim_us = %.3f" [expr {$simulated * 1e6}]]
 foreach temp {-40 27 85 125} {
     puts [format "f_%s_mhz = %.5f" [string map {- m} $temp] $f($temp)]
 }

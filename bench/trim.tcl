@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
-# trim: the trim step, with the macro at the chosen code in the same transient at 27 C.
-# The real-number model is not built yet, so the code comes from the ladder's designed
-# ratios, and the figure is printed as f_designed_mhz rather than as the model-chosen f_mhz.
+# trim: the model picks the code for 4.00 MHz from this corner's block decks, and the macro runs
+# at that code at 27 C in one transient.
 source [file join [file dirname [info script]] lib.tcl]
 
-lassign [trim_step] code f_code
-puts [format "f_designed_mhz = %.5f" $f_code]
+trim_run
