@@ -132,6 +132,12 @@ review-vh-shift: all
 	      count++; printf "%-24s vh %.4f V  held %.4f V  shift %+.2f mV\n", key, value[key, 0], value[key, 1], 1000 * (value[key, 0] - value[key, 1]) } \
 	      if (count != 9) { print count " pairs, not 9"; bad = 1 } exit bad }' | sort
 
+# The model against the transistors at codes 0, 31, 32, 47, 48 and 63 at tt, slow and fast, each
+# window opened once the ladder has settled, with the steps 31/32 and 47/48 from both.
+review-model-codes: all
+	$(SIGNOFF) sim $(CONFIG) model_codes -j 3 --corner tt,slow,fast --out build/review_model_codes | grep '^model_codes'
+	grep -H -E '^(f_model|f_tran|err|step|sim_us)' build/review_model_codes/spec/model_codes/*/command.log
+
 # The supply-detect reset beyond its CI cases: the flop's state-loss level, the threshold and
 # current, a 100 us ramp, and 1 us dips to 0.4 and 1.0 V and with 1 us/V edges.
 review-por: all
@@ -181,4 +187,4 @@ review-supply-codes: all
 	done; \
 	[ $$logs -eq 3 ] || { echo "review-supply-codes: $$logs runs, not 3"; exit 1; }
 
-.PHONY: review-vh-shift review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings
+.PHONY: review-model-codes review-vh-shift review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings

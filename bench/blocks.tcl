@@ -1,10 +1,8 @@
 # Block decks of the model's parameters, run at the bench's own corner through the sign-off
 # header, and the capacitors of the extracted core read from the sign-off netlist.
 
-# The core's blocks as schematics. The extracted mr_core in the netlist is flat, so its blocks
-# are read from spice/ here; their names do not clash with it.
-set ::core_blocks {mr_ladder mr_mirror mr_refcomp mr_switch mr_cap mr_cmp}
-
+# A block deck: the sign-off header at temp and the sign-off netlist, whose mr_core is the
+# drawn core's extraction when the configuration lists its layout.
 proc block_deck {name body {temp 27}} {
     set dir $::env(SIGNOFF_DIR)
     set header [slurp $::env(SIGNOFF_HEADER)]
@@ -12,9 +10,6 @@ proc block_deck {name body {temp 27}} {
         fail "the header names no temperature"
     }
     set lines [list "moonrise-osc $name" $header ".include \"$::env(SIGNOFF_NETLIST)\""]
-    foreach block $::core_blocks {
-        lappend lines ".include \"[file join $::bench_root spice $block.spice]\""
-    }
     spit [file join $dir $name.sp] [join [concat $lines [list $body ".end"]] \n]
 }
 
@@ -59,40 +54,69 @@ proc wrdata_columns {path} {
     return $columns
 }
 
-# BIAS AND MIRROR
-# The bias block enabled, the mirror's legs into sources at the given voltages; ladder_in names
-# the net that takes the IL leg.
-proc bias_mirror_text {leg_a leg_b ladder_in} {
-    return [join [list \
-        "vvdd vdd 0 {vdd}" \
-        "ven en_src 0 {vdd}" "ren en_src bias_en 1k" \
-        "xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias" \
-        "xmirror vdd 0 vbp_l vbp_c vbpc $ladder_in leg_a leg_b mr_mirror" \
-        "vleg_a leg_a 0 $leg_a" "vleg_b leg_b 0 $leg_b"] \n]
+# THE DRAWN CORE
+# The bias block enabled and the sign-off netlist's mr_core (the extraction, when the
+# configuration lists the core's layout), with TRIM and the switch controls from sources. A
+# block deck reaches the core's own nets as xcore.NET: a source there forces the net and reads
+# its current. trim is the deck's TRIM lines; controls maps a switch control to a level or a
+# source's value, and the rest hold still (both capacitors held empty, every other switch off).
+# Each comparator output drives the two buffer inputs that it drives in the macro.
+set ::switch_nets {dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h}
+
+proc trim_sources {code} {
+    set vdd $::env(SIGNOFF_VDD)
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) * $vdd}]
+        lappend lines "vtrim$bit trim$bit 0 $level" "vtrim_b$bit trim_b$bit 0 [expr {$vdd - $level}]"
+    }
+    return [join $lines \n]
+}
+
+proc drawn_core {trim {controls {}}} {
+    set vdd $::env(SIGNOFF_VDD)
+    set lines [list "vvdd vdd 0 {vdd}" "ven en_src 0 {vdd}" "ren en_src bias_en 1k" \
+        "xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias" $trim]
+    foreach net $::switch_nets {
+        set value [expr {$net in {dis1 dis2} ? $vdd : 0}]
+        if {[dict exists $controls $net]} {
+            set value [dict get $controls $net]
+        }
+        lappend lines "vsw_$net $net 0 $value"
+    }
+    lappend lines "xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 [join $::switch_nets] out1 out2 mr_core"
+    foreach side {1 2} {
+        foreach load {a b} {
+            lappend lines "xout$side$load out$side 0 0 vdd vdd out$side$load sky130_fd_sc_hd__buf_1"
+        }
+    }
+    return [join $lines \n]
 }
 
 # LADDER AND MIRROR AT DC
 # Every code in one DC sweep: a bench source counts the code and behavioural sources make the
-# TRIM levels from it. The IL leg and the charge return feed the ladder through 0 V sources.
-# Then, at code 32, leg A alone at the middle of phase two and both legs at the middle of
-# phase one give the mirror ratio.
+# TRIM levels from it. The mirror's legs run into sources at 0.3 V. At codes 0, 32 and 63 a
+# bench source draws 1 uA out of vh into vl, as the reference inputs do, for the resistance that
+# turns their mean current into vh's shift; vl does not move, since the current below vl is IL
+# with or without it. Then,
+# at code 32, leg A alone at the middle of phase two and both legs at the middle of phase one
+# give the mirror ratio.
 proc ladder_dc {} {
     set bits {}
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set level "floor((v(code) + 0.5) / [expr {1 << $bit}]) - 2 * floor((v(code) + 0.5) / [expr {2 << $bit}])"
         lappend bits "btrim$bit trim$bit 0 v = {vdd} * ($level)" "btrim_b$bit trim_b$bit 0 v = {vdd} * (1 - ($level))"
     }
-    set body [join [list [bias_mirror_text 0.3 0.3 il_out] \
-        "vil il_out top 0" \
-        "vcode code 0 0" {*}$bits \
-        "xladder vdd 0 top vl vh trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 mr_ladder" \
-        "xrefcomp vdd 0 vbp_c vh_ret vl_ret mr_refcomp" \
-        "vret_h vh_ret vh 0" "vret_l vl vl_ret 0" \
+    set body [join [list [drawn_core [join [concat [list "vcode code 0 0"] $bits] \n]] \
+        "vleg_a xcore.leg_a 0 0.3" "vleg_b xcore.leg_b 0 0.3" "iq xcore.vh xcore.vl dc 0" \
         ".control" "dc vcode 0 63 1" \
         "set wr_vecnames" "set wr_singlescale" \
-        "wrdata ladder_dc.txt v(vh) v(vl) v(top) i(vil) i(vret_h)" \
-        "alter vcode dc = 32" "op" \
-        "let phase_one = v(vl) / 2" "let phase_two = (v(vl) + v(vh)) / 2" \
+        "wrdata ladder_dc.txt v(xcore.vh) v(xcore.vl) v(xcore.top)" \
+        {*}[concat {*}[lmap code $::comparator_codes {list "alter iq dc = 0" "alter vcode dc = $code" "op" \
+            "let a = v(xcore.vh)" "echo vh_free_$code = \$&a" "alter iq dc = 1u" "op" \
+            "let a = v(xcore.vh)" "echo vh_drawn_$code = \$&a"}]] \
+        "alter iq dc = 0" "alter vcode dc = 32" "op" \
+        "let phase_one = v(xcore.vl) / 2" "let phase_two = (v(xcore.vl) + v(xcore.vh)) / 2" \
         "alter vleg_a dc = \$&phase_two" "alter vleg_b dc = \$&phase_two" "op" \
         "let ia = abs(i(vleg_a))" "print ia" \
         "alter vleg_a dc = \$&phase_one" "alter vleg_b dc = \$&phase_one" "op" \
@@ -100,15 +124,19 @@ proc ladder_dc {} {
     block_deck ladder_dc $body
     set text [run_deck ladder_dc]
     set columns [wrdata_columns [file join $::env(SIGNOFF_DIR) ladder_dc.txt]]
-    foreach name {v(vh) v(vl) v(top) i(vil) i(vret_h)} {
+    foreach name {v(xcore.vh) v(xcore.vl)} {
         if {![dict exists $columns $name] || [llength [dict get $columns $name]] != 64} {
             fail "ladder_dc.txt has no 64 values of $name"
         }
     }
-    set result [dict create vh [dict get $columns v(vh)] top [dict get $columns v(top)]]
-    dict set result vl [lindex [dict get $columns v(vl)] 32]
-    dict set result il [expr {abs([lindex [dict get $columns i(vil)] 32])}]
-    dict set result i_ret [expr {abs([lindex [dict get $columns i(vret_h)] 32])}]
+    set vh [dict get $columns v(xcore.vh)]
+    set result [dict create vh $vh vl [lindex [dict get $columns v(xcore.vl)] 32] top [dict get $columns v(xcore.top)]]
+    set r_qh {}
+    foreach code $::comparator_codes {
+        set figures [log_figures $text [list vh_free_$code vh_drawn_$code]]
+        lappend r_qh [expr {([dict get $figures vh_free_$code] - [dict get $figures vh_drawn_$code]) / 1e-6}]
+    }
+    dict set result r_qh [over_codes $vh $r_qh]
     set currents [log_figures $text {ia i1}]
     dict set result ic [dict get $currents ia]
     dict set result i1 [dict get $currents i1]
@@ -191,14 +219,10 @@ proc netlist_capacitance {} {
 set ::comparator_codes {0 32 63}
 
 proc comparator_text {} {
-    return [join [list "vvdd vdd 0 {vdd}" \
-        "ven en_src 0 {vdd}" "ren en_src bias_en 1k" \
-        "xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias" \
-        "xcmp1 vdd 0 inp ref vbp_t out1 mr_cmp" "xcmp2 vdd 0 inp ref vbp_t out2 mr_cmp" \
-        "xload1a out1 0 0 vdd vdd load1a sky130_fd_sc_hd__buf_1" \
-        "xload1b out1 0 0 vdd vdd load1b sky130_fd_sc_hd__buf_1" \
-        "xload2a out2 0 0 vdd vdd load2a sky130_fd_sc_hd__buf_1" \
-        "xload2b out2 0 0 vdd vdd load2b sky130_fd_sc_hd__buf_1"] \n]
+    set vdd $::env(SIGNOFF_VDD)
+    return [join [list [drawn_core [trim_sources 32] [dict create dis1 0 dis2 0 sa1 $vdd sbd $vdd]] \
+        "vlink_c1 xcore.c1 inp 0" "vlink_c2 xcore.c2 inp dc 0" \
+        "vlink_r1 xcore.ref1 ref 0" "vlink_r2 xcore.ref2 ref 0"] \n]
 }
 
 proc comparator_trips {levels} {
@@ -207,10 +231,19 @@ proc comparator_trips {levels} {
     set names {}
     foreach level $levels {
         set index [llength $names]
-        lappend control "alter vref dc = $level" \
-            "dc vin [expr {$level - 0.04}] [expr {$level + 0.04}] 0.0002" \
+        # coarse, then fine around side 1's trip with side 2 shifted onto it by vlink_c2
+        lappend control "alter vref dc = $level" "alter vlink_c2 dc = 0" \
+            "dc vin [expr {$level - 0.04}] [expr {$level + 0.04}] 0.002" \
+            "meas dc coarse${index}_1 when v(out1)=$half rise=1" \
+            "meas dc coarse${index}_2 when v(out2)=$half rise=1" \
+            "let a = coarse${index}_2 - coarse${index}_1" "set shift${index} = \$&a" \
+            "let a = coarse${index}_1 - 0.0015" "set low${index} = \$&a" \
+            "let a = coarse${index}_1 + 0.0015" "set high${index} = \$&a" \
+            "alter vlink_c2 dc = \$shift${index}" \
+            "dc vin \$low${index} \$high${index} 0.0001" \
             "meas dc trip${index}_1 when v(out1)=$half rise=1" \
-            "meas dc trip${index}_2 when v(out2)=$half rise=1" \
+            "meas dc fine${index}_2 when v(out2)=$half rise=1" \
+            "let trip${index}_2 = fine${index}_2 + \$shift${index}" \
             "print trip${index}_1 trip${index}_2"
         lappend names $index
     }
@@ -297,98 +330,121 @@ proc bias_start {} {
     return [dict get [log_figures [run_deck bias_start] t_bias] t_bias]
 }
 
-# REFERENCE CHARGE
-# The charge that vh gives the reference inputs in one period, with the switches, both
-# comparators and the extracted wiring on ref1, ref2 and vh, at codes 0, 32 and 63. vl and vh
-# are held by sources at their DC values, the capacitors follow their ideal ramps from sources,
-# and the reference switches move as mr_phase moves them: to vh td1 + tlog1 after the VL
-# crossing, break before make, and back to vl when the other side starts. Two periods a code;
-# the second is read, as the mean current out of the vh source times the period.
-proc reference_charge {vl levels slope_one slope_two td1 td2 phase} {
-    set d1 [expr {[lindex $td1 0 1] + [dict get $phase tlog1_1_ns] * 1e-9}]
+# REFERENCE CHARGE AND THE RUNNING SHIFTS
+# The reference inputs at codes 0, 32 and 63 in the drawn core: the capacitors follow their
+# ideal ramps from sources on c1 and c2, and the reference switches move as mr_phase moves them:
+# to vh td1 + tlog1 after the VL crossing, break before make, and back to vl when the other
+# side starts. Each code is its own transient from the operating point at that code.
+# reference_charge holds vh and vl by sources at their DC values and reads the charge that vh
+# gives the reference inputs in one period, out of the vh source. reference_shift leaves the
+# ladder free and reads vh and vl at the crossings of the second period against their DC
+# values: the running shifts. Their mean part builds with the ladder's own time constant, so a
+# bench source draws the mean current Q f out of vh into vl until the transient starts, and the
+# ladder starts where it runs.
+proc reference_waves {vl level slope_one slope_two d1 d2 periods} {
     set vdd $::env(SIGNOFF_VDD)
-    set t 20e-9
-    set c1 {0 0}
-    set c2 {0 0}
-    set vh_wave [list 0 [lindex $levels 0]]
+    set t 10e-9
+    set waves [dict create c1 {0 0} c2 {0 0}]
     foreach net {r1l r1h r2l r2h} {
-        set wave($net) [list 0 [expr {$net in {r1l r2l} ? $vdd : 0}]]
+        dict set waves $net [list 0 [expr {$net in {r1l r2l} ? $vdd : 0}]]
     }
-    set windows {}
-    foreach level $levels index {0 1 2} {
-        set d2 [expr {[lindex $td2 0 $index] + [dict get $phase tlog2_1_ns] * 1e-9}]
-        lappend vh_wave $t [lindex $vh_wave end] [expr {$t + 1e-9}] $level
-        set t [expr {$t + 10e-9}]
-        foreach period {1 2} {
-            if {$period == 2} {
-                set from $t
-            }
-            foreach side {1 2} {
-                set cross_l [expr {$t + $vl / $slope_one}]
-                set cross_h [expr {$cross_l + ($level - $vl) / $slope_two}]
-                set end [expr {$cross_h + $d2}]
-                set top [expr {$level + $slope_two * $d2}]
-                lappend c$side $t 0 $cross_l $vl $end $top [expr {$end + 1e-9}] 0
-                set on [expr {$cross_l + $d1}]
-                lappend wave(r${side}l) $on $vdd [expr {$on + 0.1e-9}] 0 [expr {$end + 0.3e-9}] 0 [expr {$end + 0.4e-9}] $vdd
-                lappend wave(r${side}h) [expr {$on + 0.3e-9}] 0 [expr {$on + 0.4e-9}] $vdd $end $vdd [expr {$end + 0.1e-9}] 0
-                set t $end
-            }
+    set crossings {}
+    for {set period 1} {$period <= $periods} {incr period} {
+        set from $t
+        set crossings {}
+        foreach side {1 2} {
+            set cross_l [expr {$t + $vl / $slope_one}]
+            set cross_h [expr {$cross_l + ($level - $vl) / $slope_two}]
+            set end [expr {$cross_h + $d2}]
+            set top [expr {$level + $slope_two * $d2}]
+            dict lappend waves c$side $t 0 $cross_l $vl $end $top [expr {$end + 1e-9}] 0
+            set on [expr {$cross_l + $d1}]
+            dict lappend waves r${side}l $on $vdd [expr {$on + 0.1e-9}] 0 [expr {$end + 0.3e-9}] 0 [expr {$end + 0.4e-9}] $vdd
+            dict lappend waves r${side}h [expr {$on + 0.3e-9}] 0 [expr {$on + 0.4e-9}] $vdd $end $vdd [expr {$end + 0.1e-9}] 0
+            lappend crossings $cross_l $cross_h
+            set t $end
         }
-        lappend windows [list $from $t]
-        set t [expr {$t + 20e-9}]
+    }
+    return [list $waves $from $t $crossings]
+}
+
+proc reference_deck {mode vl vh_dc slope_one slope_two td1 td2 phase {currents {}}} {
+    set vdd $::env(SIGNOFF_VDD)
+    set d1 [expr {[lindex $td1 0 1] + [dict get $phase tlog1_1_ns] * 1e-9}]
+    set controls [dict create dis1 0 dis2 0 sa1 $vdd sbd $vdd]
+    foreach net {r1l r1h r2l r2h} {
+        dict set controls $net "pwl(0 0 1 0)"
     }
     set control {}
-    foreach window $windows index {0 1 2} {
-        lassign $window from to
-        lappend control "meas tran q_$index integ i(vvh) from=$from to=$to" "print q_$index"
+    set index 0
+    foreach code $::comparator_codes {
+        set level [lindex $vh_dc $code]
+        set d2 [expr {[lindex $td2 0 $index] + [dict get $phase tlog2_1_ns] * 1e-9}]
+        set periods [expr {$mode eq "charge" ? 1 : 2}]
+        lassign [reference_waves $vl $level $slope_one $slope_two $d1 $d2 $periods] waves from to crossings
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set high [expr {(($code >> $bit) & 1) * $vdd}]
+            lappend control "alter vtrim$bit dc = $high" "alter vtrim_b$bit dc = [expr {$vdd - $high}]"
+        }
+        foreach net {c1 c2} {
+            lappend control "alter @vforce_$net\[pwl\] = \[ [join [dict get $waves $net]] \]"
+        }
+        foreach net {r1l r1h r2l r2h} {
+            lappend control "alter @vsw_$net\[pwl\] = \[ [join [dict get $waves $net]] \]"
+        }
+        if {$mode eq "charge"} {
+            lappend control "alter vforce_vh dc = $level" \
+                "tran 0.1n $to 0 0.5n" \
+                "meas tran base_$index find i(vforce_vh) at=2n" \
+                "meas tran q_$index integ i(vforce_vh) from=$from to=$to" \
+                "let q_$index = -(q_$index - base_$index * [expr {$to - $from}])" "print q_$index"
+        } else {
+            set current [lindex $currents $index]
+            lappend control "alter @ipre\[pwl\] = \[ 0 $current 1p 0 1 0 \]" \
+                "tran 0.1n $to 0 0.5n"
+            set k 0
+            foreach {cross_l cross_h} $crossings {
+                incr k
+                lappend control "meas tran vh_at_${index}_$k find v(xcore.vh) at=$cross_h" \
+                    "meas tran vl_at_${index}_$k find v(xcore.vl) at=$cross_l"
+            }
+            lappend control "let dvh_$index = (vh_at_${index}_1 + vh_at_${index}_2) / 2 - $level" \
+                "let dvl_$index = (vl_at_${index}_1 + vl_at_${index}_2) / 2 - $vl" \
+                "print dvh_$index dvl_$index"
+        }
+        incr index
     }
-    set sources [list "vc1 c1 0 pwl([join $c1])" "vc2 c2 0 pwl([join $c2])" "vvh vh 0 pwl([join $vh_wave])" "vvl vl 0 $vl"]
-    foreach net {r1l r1h r2l r2h} {
-        lappend sources "v$net $net 0 pwl([join $wave($net)])"
+    set sources [list "vforce_c1 xcore.c1 0 pwl(0 0 1 0)" "vforce_c2 xcore.c2 0 pwl(0 0 1 0)"]
+    if {$mode eq "charge"} {
+        lappend sources "vforce_vh xcore.vh 0 dc 0" "vforce_vl xcore.vl 0 dc $vl"
+    } else {
+        lappend sources "ipre xcore.vh xcore.vl pwl(0 0 1 0)"
     }
-    set body [join [list "vvdd vdd 0 {vdd}" \
-        "ven en_src 0 {vdd}" "ren en_src bias_en 1k" \
-        "xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias" \
-        {*}$sources "vlegs legs 0 0" \
-        "xswitch vdd 0 0 0 0 0 0 0 0 r1l r1h r2l r2h legs legs c1 c2 vl vh ref1 ref2 mr_switch" \
-        "xcmp1 vdd 0 c1 ref1 vbp_t out1 mr_cmp" "xcmp2 vdd 0 c2 ref2 vbp_t out2 mr_cmp" \
-        "xload1a out1 0 0 vdd vdd load1a sky130_fd_sc_hd__buf_1" \
-        "xload1b out1 0 0 vdd vdd load1b sky130_fd_sc_hd__buf_1" \
-        "xload2a out2 0 0 vdd vdd load2a sky130_fd_sc_hd__buf_1" \
-        "xload2b out2 0 0 vdd vdd load2b sky130_fd_sc_hd__buf_1" \
-        "* WIRING OF THE EXTRACTED CORE ON THE REFERENCES AND VH" \
-        [core_capacitors {ref1 ref2 vl vh r1l r1h r2l r2h} {ref1 ref2 vh}] \
-        ".control" "save i(vvh) v(ref1) v(ref2)" "tran 0.1n $t 0 0.5n" {*}$control ".endc"] \n]
-    block_deck reference_charge $body
-    set text [run_deck reference_charge]
-    return [lmap index {0 1 2} {expr {-[dict get [log_figures $text q_$index] q_$index]}}]
+    set body [join [list [drawn_core [trim_sources 0] $controls] {*}$sources \
+        ".control" "save i(vforce_vh) v(xcore.vh) v(xcore.vl)" {*}$control ".endc"] \n]
+    block_deck reference_$mode $body
+    set text [run_deck reference_$mode]
+    if {$mode eq "charge"} {
+        return [lmap index {0 1 2} {dict get [log_figures $text q_$index] q_$index}]
+    }
+    return [list [lmap index {0 1 2} {dict get [log_figures $text dvh_$index] dvh_$index}] \
+        [lmap index {0 1 2} {dict get [log_figures $text dvl_$index] dvl_$index}]]
 }
 
 # PHASE CONTROL AND SWITCHES
-# bench/phase_blocks.sp with the capacitors of the extracted core in place of mr_cap.
-set ::phase_figures {tlog1_1_ns tlog1_2_ns tlog2_1_ns tlog2_2_ns tlog_skew_ns vstart_1_mv vstart_2_mv ia_ua i1_ua ceff_1_pf ceff_2_pf}
+# bench/phase_blocks.sp as it stands, with half the corner's supply for @HALF@; its includes
+# give way to the block deck's own.
+set ::phase_figures {tlog1_1_ns tlog1_2_ns tlog2_1_ns tlog2_2_ns vstart_1_mv vstart_2_mv slope_one_1 slope_two_1 slope_one_2 slope_two_2}
 
 proc phase_terms {} {
-    set deck [slurp [file join $::bench_root bench phase_blocks.sp]]
-    set lines [split $deck \n]
-    set kept {}
     set body {}
-    set replaced 0
-    foreach line [lrange $lines 1 end] {
+    foreach line [lrange [split [slurp [file join $::bench_root bench phase_blocks.sp]] \n] 1 end] {
         if {[regexp -nocase {^\s*\.include\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} continue
         if {[regexp -nocase {^\s*\.param\s} $line]} {
             regsub -all -nocase {\mvdd\s*=\s*\S+} $line {} line
             if {[regexp -nocase {^\s*\.param\s*$} $line]} continue
         }
-        if {[regexp -nocase {^\s*xcap\s+0\s+c1\s+c2\s+mr_cap\s*$} $line]} {
-            set line "* CAPACITORS OF THE EXTRACTED CORE\n[core_capacitors {ref1 ref2 leg_a leg_b dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h vl vh}]"
-            incr replaced
-        }
         lappend body $line
-    }
-    if {$replaced != 1} {
-        fail "bench/phase_blocks.sp has no single 'xcap 0 c1 c2 mr_cap' line"
     }
     set half [format %.4f [expr {$::env(SIGNOFF_VDD) / 2.0}]]
     block_deck phase_blocks [string map [list @HALF@ $half] [join $body \n]]
@@ -411,8 +467,10 @@ proc over_codes {vh points} {
 }
 
 # THE MODEL'S PARAMETERS
-# Every parameter comes from the block decks above at 27 C and the corner's supply, and the
-# capacitors from the extracted netlist. dvh is left at zero here; model_sweep fills it in.
+# Every parameter comes from the block decks above at 27 C and the corner's supply. Each
+# side's C is its phase-two current over its phase-two slope, C as the ramp sees it (the
+# extracted MIM and wiring, printed beside it, and the comparator's input); the mirror ratio is
+# the ratio of the two slopes. dvh is left at zero here; model_sweep fills it in.
 proc model_parameters {} {
     set ladder [ladder_dc]
     set vl [dict get $ladder vl]
@@ -420,23 +478,26 @@ proc model_parameters {} {
     lassign [netlist_capacitance] c_netlist(1) c_netlist(2)
     set phase [phase_terms]
 
-    # slopes for the comparator's ramps
-    set c_mean [expr {([dict get $phase ceff_1_pf] + [dict get $phase ceff_2_pf]) * 0.5e-12}]
-    set slope_two [expr {[dict get $ladder ic] / $c_mean}]
-    set slope_one [expr {[dict get $ladder i1] / $c_mean}]
+    # slopes for the comparator's ramps, in V/s
+    set slope_one [expr {([dict get $phase slope_one_1] + [dict get $phase slope_one_2]) * 0.5e6}]
+    set slope_two [expr {([dict get $phase slope_two_1] + [dict get $phase slope_two_2]) * 0.5e6}]
     set levels [lmap code $::comparator_codes {lindex $vh $code}]
     set trips [comparator_trips [concat [list $vl] $levels]]
     lassign [comparator_delays $vl $levels $trips $slope_one $slope_two] td1 td2
-    set charges [reference_charge $vl $levels $slope_one $slope_two $td1 $td2 $phase]
+    set charges [reference_deck charge $vl $vh $slope_one $slope_two $td1 $td2 $phase]
 
     set p [dict create vl $vl t_bias [bias_start] vh $vh]
     dict set p dvh [lrepeat 64 0.0]
+    dict set p dvl [lrepeat 64 0.0]
+    dict set p mirror_dc [expr {[dict get $ladder i1] / [dict get $ladder ic]}]
     foreach side {1 2} {
         set i [expr {$side - 1}]
-        dict set p c$side [expr {[dict get $phase ceff_${side}_pf] * 1e-12}]
+        set two [expr {[dict get $phase slope_two_$side] * 1e6}]
+        set one [expr {[dict get $phase slope_one_$side] * 1e6}]
+        dict set p c$side [expr {[dict get $ladder ic] / $two}]
         dict set p c_netlist$side $c_netlist($side)
         dict set p ic$side [dict get $ladder ic]
-        dict set p m$side [expr {[dict get $ladder i1] / [dict get $ladder ic]}]
+        dict set p m$side [expr {$one / $two}]
         dict set p vosl$side [lindex $trips 0 $i]
         dict set p vstart$side [expr {[dict get $phase vstart_${side}_mv] * 1e-3}]
         set delays [lindex $td1 $i]
@@ -447,16 +508,17 @@ proc model_parameters {} {
         dict set p td2_$side [over_codes $vh [lindex $td2 $i]]
     }
 
-    # charge that vh gives the reference inputs in a period, at each code, for dvh
+    # the reference inputs' charge in a period and the ladder's resistance for it, for dvh; the
+    # inputs of the shift deck, which model_sweep runs once f is known
     dict set p q_ref [over_codes $vh $charges]
-    dict set p r_hl [lmap level $vh {expr {($level - $vl) / ([dict get $ladder il] + [dict get $ladder i_ret])}}]
-    dict set p ia_phase [expr {[dict get $phase ia_ua] * 1e-6}]
-    dict set p tlog_skew [expr {[dict get $phase tlog_skew_ns] * 1e-9}]
+    dict set p q_codes $charges
+    dict set p r_qh [dict get $ladder r_qh]
+    dict set p shift_inputs [list $vl $vh $slope_one $slope_two $td1 $td2 $phase]
     return $p
 }
 
 set ::model_scalars {c1 c2 ic1 ic2 m1 m2 vl vosl1 vosl2 vstart1 vstart2 td1_1 td1_2 tlog1_1 tlog1_2 tlog2_1 tlog2_2 t_bias}
-set ::model_tables {vh dvh vosh1 vosh2 td2_1 td2_2}
+set ::model_tables {vh dvh dvl vosh1 vosh2 td2_1 td2_2}
 
 proc write_parameters {p path} {
     set lines {}
@@ -498,21 +560,29 @@ proc run_model {p name} {
     return $f
 }
 
-# The running shift of vh: the reference inputs take Q from vh at each VL crossing and give it
-# back to vl, a mean current of Q f (Q for both sides in one period) past the ladder between vh
-# and vl, whose top is fed by a current. mr_refcomp's return is already in the DC tap voltages.
-# Two passes settle f and dvh together.
+# The running shifts of vh and vl at the crossings. The reference inputs take Q from vh and
+# give it to vl in each period, a mean current of Q f between vh and vl that lowers vh's DC
+# level through the ladder's resistance r_qh and leaves vl's where it is; the first passes take
+# that alone. The shift deck then gives vh and vl at the crossings at codes 0, 32 and 63, with
+# the mean current from those passes, and the last pass takes those shifts. mr_refcomp's return
+# is already in the DC tap voltages.
 proc model_sweep {p} {
-    set vl [dict get $p vl]
-    foreach pass {1 2 3} {
+    foreach pass {1 2} {
         set f [run_model $p model_$pass]
-        if {$pass == 3} break
         set dvh {}
-        foreach q [dict get $p q_ref] r [dict get $p r_hl] mhz $f {
+        foreach q [dict get $p q_ref] r [dict get $p r_qh] mhz $f {
             lappend dvh [expr {-$r * $q * $mhz * 1e6}]
         }
         dict set p dvh $dvh
     }
+    set f [run_model $p model_3]
+    set currents [lmap code $::comparator_codes q [dict get $p q_codes] {expr {$q * [lindex $f $code] * 1e6}}]
+    lassign [reference_deck shift {*}[dict get $p shift_inputs] $currents] dvh dvl
+    set vh [dict get $p vh]
+    dict set p dvh_mean [dict get $p dvh]
+    dict set p dvh [over_codes $vh $dvh]
+    dict set p dvl [over_codes $vh $dvl]
+    set f [run_model $p model_4]
     return [list $f $p]
 }
 
@@ -521,6 +591,7 @@ proc print_parameters {p} {
     foreach side {1 2} {
         puts [format "c%d_pf = %.5f" $side [expr {[dict get $p c$side] * 1e12}]]
         puts [format "c_netlist%d_pf = %.5f" $side [expr {[dict get $p c_netlist$side] * 1e12}]]
+        puts [format "mirror%d_ratio = %.5f" $side [dict get $p m$side]]
         puts [format "vosl%d_mv = %.3f" $side [expr {[dict get $p vosl$side] * 1e3}]]
         puts [format "vosh%d_32_mv = %.3f" $side [expr {[lindex [dict get $p vosh$side] 32] * 1e3}]]
         puts [format "vstart%d_mv = %.3f" $side [expr {[dict get $p vstart$side] * 1e3}]]
@@ -530,13 +601,15 @@ proc print_parameters {p} {
         puts [format "tlog2_%d_ns = %.4f" $side [expr {[dict get $p tlog2_$side] * 1e9}]]
     }
     puts [format "ic_ua = %.5f" [expr {[dict get $p ic1] * 1e6}]]
-    puts [format "ia_phase_ua = %.5f" [expr {[dict get $p ia_phase] * 1e6}]]
-    puts [format "mirror_ratio = %.5f" [dict get $p m1]]
+    puts [format "mirror_dc_ratio = %.5f" [dict get $p mirror_dc]]
     puts [format "vl_mv = %.3f" [expr {[dict get $p vl] * 1e3}]]
     foreach code {0 32 63} {
-        puts [format "q_ref%d_fc = %.3f" $code [expr {[lindex [dict get $p q_ref] $code] * 1e15}]]
         puts [format "vh%d_mv = %.3f" $code [expr {[lindex [dict get $p vh] $code] * 1e3}]]
+        puts [format "q_ref%d_fc = %.3f" $code [expr {[lindex [dict get $p q_ref] $code] * 1e15}]]
+        puts [format "r_qh%d_kohm = %.3f" $code [expr {[lindex [dict get $p r_qh] $code] * 1e-3}]]
+        puts [format "dvh_mean%d_mv = %.3f" $code [expr {[lindex [dict get $p dvh_mean] $code] * 1e3}]]
         puts [format "dvh%d_mv = %.3f" $code [expr {[lindex [dict get $p dvh] $code] * 1e3}]]
+        puts [format "dvl%d_mv = %.3f" $code [expr {[lindex [dict get $p dvl] $code] * 1e3}]]
     }
     puts [format "t_bias_us = %.4f" [expr {[dict get $p t_bias] * 1e6}]]
 }

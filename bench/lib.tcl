@@ -305,7 +305,7 @@ proc model_trim {} {
 }
 
 # LADDER SETTLING AFTER A TRIM CHANGE
-# The bias, mirror, ladder and charge return at 27 C, TRIM stepped between two codes at 20 ns.
+# The bias and the drawn core at 27 C, TRIM stepped between two codes at 20 ns.
 # The wait is the last time vh is more than 0.5 mV from its value at the end, 3 us later.
 proc ladder_settle {from to} {
     set vdd $::env(SIGNOFF_VDD)
@@ -313,20 +313,18 @@ proc ladder_settle {from to} {
     for {set bit 0} {$bit < 6} {incr bit} {
         set old [expr {(($from >> $bit) & 1) * $vdd}]
         set new [expr {(($to >> $bit) & 1) * $vdd}]
-        lappend sources "vtrim$bit trim_src$bit 0 pwl(0 $old 20n $old 21n $new)" "rtrim$bit trim_src$bit trim$bit 1k" \
-            "vtrim_b$bit trim_b_src$bit 0 pwl(0 [expr {$vdd - $old}] 20n [expr {$vdd - $old}] 21n [expr {$vdd - $new}])" \
-            "rtrim_b$bit trim_b_src$bit trim_b$bit 1k"
+        lappend sources "vtrim$bit trim$bit 0 pwl(0 $old 20n $old 21n $new)" \
+            "vtrim_b$bit trim_b$bit 0 pwl(0 [expr {$vdd - $old}] 20n [expr {$vdd - $old}] 21n [expr {$vdd - $new}])"
     }
-    set body [join [list [bias_mirror_text 0.3 0.3 top] {*}$sources \
-        "xladder vdd 0 top vl vh trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 mr_ladder" \
-        "xrefcomp vdd 0 vbp_c vh vl mr_refcomp" \
-        ".control" "save v(vh)" "tran 1n 3u 0 5n" \
-        "set wr_vecnames" "set wr_singlescale" "wrdata ladder_settle.txt v(vh)" ".endc"] \n]
+    set body [join [list [drawn_core [join $sources \n]] \
+        "vleg_a xcore.leg_a 0 0.3" "vleg_b xcore.leg_b 0 0.3" \
+        ".control" "save v(xcore.vh)" "tran 1n 3u 0 5n" \
+        "set wr_vecnames" "set wr_singlescale" "wrdata ladder_settle.txt v(xcore.vh)" ".endc"] \n]
     block_deck ladder_settle $body
     run_deck ladder_settle
     set columns [wrdata_columns [file join $::env(SIGNOFF_DIR) ladder_settle.txt]]
     set times [dict get $columns time]
-    set vh [dict get $columns v(vh)]
+    set vh [dict get $columns v(xcore.vh)]
     if {[lindex $times end] < 2.99e-6} {
         fail "ladder_settle ended at [lindex $times end] s"
     }
@@ -392,6 +390,7 @@ proc trim_run {} {
     }
     lassign [session_upsets $vdd $t_ready $t_change $f_start $f_final] runts falls
     session_close
+    puts [format "sim_us = %.3f" [expr {$::session(now) * 1e6}]]
     puts "code = $final"
     puts "change_runts = $runts"
     puts "change_ready_falls = $falls"

@@ -5,20 +5,49 @@ moonrise-osc osc: whole macro at TRIM 32, at least 20 periods after READY
 
 * SUPPLY AND ENABLE
 vvdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 0.3u 0 0.301u {vdd})
+ven en_src 0 pwl(0 0 0.1u 0 0.101u {vdd})
 ren en_src en 1k
 
 xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc
 
 .control
 save v(clk) v(ready) v(xdut.cmp1) v(xdut.cmp2) v(xdut.xcore.vh) v(xdut.phase_rst_b) v(xdut.xcore.c1) v(xdut.xcore.c2)
-tran 0.1n 9.8u 0 0.6n
+
+* STOPS
+* The run stops by count of periods: it looks for READY every 0.3 us from 2.2 us, guesses the
+* period from the first three after READY and ends 22 periods after READY. A READY that never
+* rises runs the transient to its end, where t_ready fails.
+let t_next = 2.2u
+stop when time > $&t_next
+tran 0.1n 14u 0 0.6n
+let last = length(time) - 1
+let up = v(ready)[last]
+dowhile up < 0.9 and t_next < 13u
+  let t_next = t_next + 0.3u
+  delete all
+  stop when time > $&t_next
+  resume
+  let last = length(time) - 1
+  let up = v(ready)[last]
+end
+meas tran t_ready when v(ready)=0.9 rise=1
+let t_next = t_ready + 1u
+delete all
+stop when time > $&t_next
+resume
+meas tran p_first when v(clk)=0.9 rise=1 from=$&t_ready
+meas tran p_fourth when v(clk)=0.9 rise=4 from=$&t_ready
+let t_end = t_ready + 22 * (p_fourth - p_first) / 3
+delete all
+stop when time > $&t_end
+resume
 
 * VH WHILE RUNNING
 * The ladder is still settling at the release, so vh before it is no DC reference; the shift
 * against the ladder's own tap voltage needs a run with the references held.
 meas tran t_release when v(xdut.phase_rst_b)=0.8 rise=1
-meas tran vh_run avg v(xdut.xcore.vh) from=4u to=9.8u
+let t_run = t_ready + 1u
+meas tran vh_run avg v(xdut.xcore.vh) from=$&t_run to=$&t_end
 
 set wr_vecnames
 set wr_singlescale

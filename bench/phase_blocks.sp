@@ -1,10 +1,9 @@
-moonrise-osc phase_blocks: the logic delays behind each firing, Vstart and the effective capacitance
-* Hand-written block deck. mr_phase with its switches, mirror, ladder (code 32), charge return,
-* both comparators as the capacitors' and references' loads and the capacitors, with bench
+moonrise-osc phase_blocks: the logic delays behind each firing, Vstart and the ramps' slopes
+* Hand-written block deck. mr_phase with the bias and the drawn core at code 32, with bench
 * pulses in place of the comparators' outputs, so that every firing time is known exactly.
-* The benches' phase_terms step runs it at their corner: it adds the sign-off header and
-* netlist and the core's blocks, puts the extracted core's capacitors in place of the xcap line
-* and writes half the corner's supply for @HALF@.
+* The core is the sign-off netlist's mr_core, so with the extracted core its wiring, switches,
+* mirror and capacitors are the drawn ones. The benches' phase_terms step runs it at their
+* corner: it adds the sign-off header and netlist and writes half the corner's supply for @HALF@.
 *
 * Figures, per side i (side 1 = c1, cmp1):
 *   tlog1_i  from the first firing's 50 % to the intersection of the phase-one and phase-two
@@ -12,10 +11,11 @@ moonrise-osc phase_blocks: the logic delays behind each firing, Vstart and the e
 *   tlog2_i  from the second firing's 50 % to the other capacitor's release (its discharge
 *            gate's 50 %): the logic that ends the half.
 *   vstart_i the phase-one line at the capacitor's own release: the charge that the legs bring.
-*   ceff_i   leg A's current over the phase-two slope: C as the ramp sees it.
-*   tlog_skew the larger |tlog2_i - tlog1_i| of the two sides.
+*   slope_one_i, slope_two_i  the capacitor's ramps in phase one and phase two, in V/us.
 
-* SUPPLY, BIAS AND REFERENCES
+* SUPPLY, BIAS AND THE DRAWN CORE
+* The core as the sign-off netlist holds it (extracted), at code 32. Its comparators' outputs
+* drive their own loads only, so that the bench pulses below stand in for the firings.
 vvdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src bias_en 1k
@@ -33,18 +33,12 @@ vtb3 trim_b3 0 {vdd}
 vtb2 trim_b2 0 {vdd}
 vtb1 trim_b1 0 {vdd}
 vtb0 trim_b0 0 {vdd}
-xladder vdd 0 top vl vh trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 mr_ladder
-xmirror vdd 0 vbp_l vbp_c vbpc top leg_a_m leg_b_m mr_mirror
-xrefcomp vdd 0 vbp_c vh vl mr_refcomp
-* 0 V sources read each leg's current
-vleg_a leg_a_m leg_a 0
-vleg_b leg_b_m leg_b 0
-
-* SWITCHES, CAPACITORS AND THE COMPARATORS AS LOADS
-xswitch vdd 0 dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h leg_a leg_b c1 c2 vl vh ref1 ref2 mr_switch
-xcap 0 c1 c2 mr_cap
-xcmp1 vdd 0 c1 ref1 vbp_t out1 mr_cmp
-xcmp2 vdd 0 c2 ref2 vbp_t out2 mr_cmp
+xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
++ dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h out1 out2 mr_core
+xout1a out1 0 0 vdd vdd out1a sky130_fd_sc_hd__buf_1
+xout1b out1 0 0 vdd vdd out1b sky130_fd_sc_hd__buf_1
+xout2a out2 0 0 vdd vdd out2a sky130_fd_sc_hd__buf_1
+xout2b out2 0 0 vdd vdd out2b sky130_fd_sc_hd__buf_1
 
 * FIRINGS
 * Each side: a 3 ns pulse at the VL firing, 30 ns after its capacitor's release (about 0.2 V at
@@ -66,7 +60,7 @@ xhook2 cmp2 0 0 vdd vdd hook2 sky130_fd_sc_hd__buf_1
 xphase vdd 0 cmp1 cmp2 phase_rst_b vdd vdd raw_clk clk ready dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h mr_phase
 
 .control
-save v(c1) v(c2) v(cmp1) v(cmp2) v(dis1) v(dis2) v(raw_clk) i(vleg_a) i(vleg_b)
+save v(xcore.c1) v(xcore.c2) v(cmp1) v(cmp2) v(dis1) v(dis2) v(raw_clk)
 tran 0.05n 400n 0 0.2n
 * firings and releases
 meas tran f1a when v(cmp1)=@HALF@ rise=3
@@ -78,18 +72,14 @@ meas tran rel1 when v(dis1)=@HALF@ fall=2
 meas tran rel2b when v(dis2)=@HALF@ fall=2
 * side 1 lines: phase one from 8 to 24 ns after release, phase two from 10 to 26 ns after
 * the first firing
-meas tran a1 find v(c1) at=rel1+8n
-meas tran b1 find v(c1) at=rel1+24n
-meas tran c1a find v(c1) at=f1a+10n
-meas tran c1b find v(c1) at=f1a+26n
-meas tran ia1 avg i(vleg_a) from=f1a+10n to=f1a+26n
-meas tran it1 avg i(vleg_a) from=rel1+8n to=rel1+24n
-meas tran ib1 avg i(vleg_b) from=rel1+8n to=rel1+24n
-meas tran a2 find v(c2) at=rel2+8n
-meas tran b2 find v(c2) at=rel2+24n
-meas tran c2a find v(c2) at=f2a+10n
-meas tran c2b find v(c2) at=f2a+26n
-meas tran ia2 avg i(vleg_a) from=f2a+10n to=f2a+26n
+meas tran a1 find v(xcore.c1) at=rel1+8n
+meas tran b1 find v(xcore.c1) at=rel1+24n
+meas tran c1a find v(xcore.c1) at=f1a+10n
+meas tran c1b find v(xcore.c1) at=f1a+26n
+meas tran a2 find v(xcore.c2) at=rel2+8n
+meas tran b2 find v(xcore.c2) at=rel2+24n
+meas tran c2a find v(xcore.c2) at=f2a+10n
+meas tran c2b find v(xcore.c2) at=f2a+26n
 let s11 = (b1 - a1) / 16n
 let s12 = (c1b - c1a) / 16n
 let s21 = (b2 - a2) / 16n
@@ -101,19 +91,13 @@ let tlog1_1_ns = (x1 - f1a) * 1e9
 let tlog1_2_ns = (x2 - f2a) * 1e9
 let tlog2_1_ns = (rel2b - f1b) * 1e9
 let tlog2_2_ns = (rel1 - f2b) * 1e9
-let skew_1 = abs(tlog2_1_ns - tlog1_1_ns)
-let skew_2 = abs(tlog2_2_ns - tlog1_2_ns)
-let tlog_skew_ns = skew_1
-if skew_2 > skew_1
-  let tlog_skew_ns = skew_2
-end
 let vstart_1_mv = (a1 - s11 * 8n) * 1e3
 let vstart_2_mv = (a2 - s21 * 8n) * 1e3
-let ia_ua = abs(ia1) * 1e6
-let i1_ua = (abs(it1) + abs(ib1)) * 1e6
-let ceff_1_pf = abs(ia1) / s12 * 1e12
-let ceff_2_pf = abs(ia2) / s22 * 1e12
-print tlog1_1_ns tlog1_2_ns tlog2_1_ns tlog2_2_ns tlog_skew_ns
-print vstart_1_mv vstart_2_mv ia_ua i1_ua ceff_1_pf ceff_2_pf
+let slope_one_1 = s11 * 1e-6
+let slope_two_1 = s12 * 1e-6
+let slope_one_2 = s21 * 1e-6
+let slope_two_2 = s22 * 1e-6
+print tlog1_1_ns tlog1_2_ns tlog2_1_ns tlog2_2_ns
+print vstart_1_mv vstart_2_mv slope_one_1 slope_two_1 slope_one_2 slope_two_2
 .endc
 .end

@@ -20,13 +20,13 @@ module mr_osc #(
 
   // PARAMETER FILE KEYS
   localparam int SCALARS = 18;
-  localparam int TABLES  = 6;
+  localparam int TABLES  = 7;
   localparam int CODES   = 64;
 
   string scalar_keys [0:SCALARS-1] = '{"c1", "c2", "ic1", "ic2", "m1", "m2", "vl", "vosl1",
       "vosl2", "vstart1", "vstart2", "td1_1", "td1_2", "tlog1_1", "tlog1_2", "tlog2_1",
       "tlog2_2", "t_bias"};
-  string table_keys [0:TABLES-1] = '{"vh", "dvh", "vosh1", "vosh2", "td2_1", "td2_2"};
+  string table_keys [0:TABLES-1] = '{"vh", "dvh", "dvl", "vosh1", "vosh2", "td2_1", "td2_2"};
 
   // MODEL PARAMETERS
   real c [1:2];
@@ -41,6 +41,7 @@ module mr_osc #(
   real t_bias;
   real vh [0:CODES-1];
   real dvh [0:CODES-1];
+  real dvl [0:CODES-1];
   real vosh [1:2][0:CODES-1];
   real td2 [1:2][0:CODES-1];
   bit  loaded = 1'b0;  // set once the parameter file is read
@@ -58,8 +59,8 @@ module mr_osc #(
     real d1, d2;
     d1 = td1[side] + tlog1[side];
     d2 = td2[side][code] + tlog2[side];
-    return c[side] * (vh[code] + dvh[code] + vosh[side][code] - vl - vosl[side]) / ic[side]
-         + c[side] * (vl + vosl[side] - vstart[side]) / (m[side] * ic[side])
+    return c[side] * (vh[code] + dvh[code] + vosh[side][code] - vl - dvl[code] - vosl[side]) / ic[side]
+         + c[side] * (vl + dvl[code] + vosl[side] - vstart[side]) / (m[side] * ic[side])
          + d2 - (m[side] - 1.0) * d1;
   endfunction
 
@@ -206,6 +207,7 @@ module mr_osc #(
     for (int j = 0; j < CODES; j++) begin
       vh[j]  = table_value[table_slot("vh")][j];
       dvh[j] = table_value[table_slot("dvh")][j];
+      dvl[j] = table_value[table_slot("dvl")][j];
     end
 
     // PLAUSIBILITY
@@ -330,7 +332,7 @@ module mr_osc #(
     code = int'(trim);
     scale = side == 1 ? half_scale1 : half_scale2;
     slope = ic[side] / c[side];
-    low_trip = vl + vosl[side];
+    low_trip = vl + dvl[code] + vosl[side];
     high_trip = vh[code] + dvh[code] + vosh[side][code];
     if (vstart[side] >= low_trip)
       $fatal(1, "mr_osc: side %0d starts at or above its VL trip level", side);

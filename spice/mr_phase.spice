@@ -41,7 +41,9 @@ xdis2 sa1 prst VSS VSS VDD VDD dis2 sky130_fd_sc_hd__or2_1
 * Leg B charges only in phase one, and runs into VSS otherwise. It leaves the capacitor through
 * a chain of delay cells, which lengthens the first firing's logic path to match the second's
 * (flop, latch, release) plus the comparator's extra delay at VH, and makes it move alike with
-* VDD. Two dlygate4sd3 cells put tlog1 near 1.6 ns at slow, 1.62 V.
+* VDD. Two dlygate4sd3 cells put tlog1 near 1.6 ns at slow, 1.62 V. Side B's path ran
+* 0.15 ns longer than side A's at every corner, in the block deck and in the macro alike, so
+* its second delay cell is the shorter dlygate4sd2.
 xrawn raw_clk VSS VSS VDD VDD raw_n sky130_fd_sc_hd__inv_1
 xp1i ph1 VSS VSS VDD VDD ph1_b sky130_fd_sc_hd__inv_1
 xp1n ph1_b ph1_b VSS VSS VDD VDD ph1_n sky130_fd_sc_hd__nand2_1
@@ -53,7 +55,7 @@ xp2i ph2 VSS VSS VDD VDD ph2_b sky130_fd_sc_hd__inv_1
 xp2n ph2_b ph2_b VSS VSS VDD VDD ph2_n sky130_fd_sc_hd__nand2_1
 xp2d ph2_n VSS VSS VDD VDD ph2_dl sky130_fd_sc_hd__dlygate4sd1_1
 xp2e ph2_dl VSS VSS VDD VDD ph2_dm sky130_fd_sc_hd__dlygate4sd3_1
-xp2f ph2_dm VSS VSS VDD VDD ph2_dn sky130_fd_sc_hd__dlygate4sd3_1
+xp2f ph2_dm VSS VSS VDD VDD ph2_dn sky130_fd_sc_hd__dlygate4sd2_1
 xp2b ph2_dn VSS VSS VDD VDD ph2_late sky130_fd_sc_hd__buf_1
 xsb1 raw_clk ph1_late VSS VSS VDD VDD sb1 sky130_fd_sc_hd__nor2_1
 xsb2 raw_n ph2_late VSS VSS VDD VDD sb2 sky130_fd_sc_hd__nor2_1

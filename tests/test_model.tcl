@@ -106,10 +106,10 @@ check model_plain [list expect_periods model_plain.txt [dict create \
     32 [expr {2 * 3e-12 * (0.5 - 0.075) / 10e-6}] \
     63 [expr {2 * 3e-12 * (0.655 - 0.075) / 10e-6}]]]
 
-# m 3, VosL 10 mV, Vstart 30 mV, VH 0.5 V, dVH 4 mV, VosH 6 mV, td1 4 ns, tlog1 1 ns, td2 6 ns
-# and tlog2 2 ns give 105 + 13 + 8 - 10 = 116 ns a half.
+# m 3, VosL 10 mV, Vstart 30 mV, VH 0.5 V, dVH 4 mV, dVL 2 mV, VosH 6 mV, td1 4 ns, tlog1 1 ns,
+# td2 6 ns and tlog2 2 ns give 104.4 + 13.2 + 8 - 10 = 115.6 ns a half.
 check model_terms [list expect_periods model_terms.txt [dict create \
-    32 [expr {2 * (3e-12 * (0.51 - 0.16) / 10e-6 + 3e-12 * (0.16 - 0.03) / (3 * 10e-6) \
+    32 [expr {2 * (3e-12 * (0.51 - 0.162) / 10e-6 + 3e-12 * (0.162 - 0.03) / (3 * 10e-6) \
                    + 8e-9 - 2 * 5e-9)}]]]
 
 check model_periods_option [list expect_periods model_plain.txt [dict create \

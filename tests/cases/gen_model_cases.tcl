@@ -8,7 +8,7 @@ set base {
     c1 3e-12 c2 3e-12 ic1 10e-6 ic2 10e-6 m1 2 m2 2 vl 0.15 vosl1 0 vosl2 0
     vstart1 0 vstart2 0 td1_1 0 td1_2 0 tlog1_1 0 tlog1_2 0 tlog2_1 0 tlog2_2 0 t_bias 1e-6
 }
-set tables {vh dvh vosh1 vosh2 td2_1 td2_2}
+set tables {vh dvh dvl vosh1 vosh2 td2_1 td2_2}
 
 proc table_value {values key code} {
     if {$key eq "vh"} {
@@ -42,13 +42,13 @@ proc write {name header body} {
     close $channel
 }
 
-set plain [dict merge $base {dvh 0 vosh1 0 vosh2 0 td2_1 0 td2_2 0}]
+set plain [dict merge $base {dvh 0 dvl 0 vosh1 0 vosh2 0 td2_1 0 td2_2 0}]
 
 # KNOWN ANSWERS
 write model_plain.txt {"Equal sides, no delays and no offsets."} [lines $plain]
 
 set terms {m1 3 m2 3 vosl1 0.01 vosl2 0.01 vstart1 0.03 vstart2 0.03 td1_1 4e-9 td1_2 4e-9
-    tlog1_1 1e-9 tlog1_2 1e-9 tlog2_1 2e-9 tlog2_2 2e-9 dvh 0.004 vosh1 0.006 vosh2 0.006
+    tlog1_1 1e-9 tlog1_2 1e-9 tlog2_1 2e-9 tlog2_2 2e-9 dvh 0.004 dvl 0.002 vosh1 0.006 vosh2 0.006
     td2_1 6e-9 td2_2 6e-9}
 write model_terms.txt {"Equal sides with every term of the half-period equation set."} \
     [lines [dict merge $plain $terms]]
