@@ -1,0 +1,64 @@
+# Model parameters from the drawn core
+
+The real-number model (model/mr_osc.sv) takes its parameters from block decks that the trim,
+supply, temp, cancel and model benches run at their own corner (bench/blocks.tcl). The first
+version of those decks simulated the core's blocks as schematics (mr_cmp, mr_mirror, mr_switch,
+mr_ladder) with the extracted MIM and wiring capacitors on c1 and c2. It read 2.69 % fast at tt.
+
+## What was seen
+
+The trim bench at tt on commit 0ae0d56 (`signoff sim signoff/moonrise.toml trim --corner tt`)
+gave 3.99977 MHz from the model at code 32 and 3.89206 MHz from the transistors, a period
+7 ns longer than the model's. We then ran that run's macro deck by hand at code 32 for 4.6 us,
+saving c1, c2, ref1, ref2, vh, vl, the ladder top and the comparator outputs, and once more with
+the reference switches held (r1l and r2l at VDD, r1h and r2h at ground through 1 Ohm). Each term
+of the half-period equation was read from the ramps and crossings of the last three periods:
+
+| term | schematic blocks | macro (extracted core) |
+|---|---|---|
+| td1, VL crossing to the first firing | 4.89 ns | 7.08 and 7.10 ns |
+| td2 at code 32 | 6.03 ns | 9.00 and 9.03 ns |
+| phase-two slope | 3.413 V/us | 3.352 and 3.340 V/us |
+| phase-one over phase-two slope | 2.000 (DC mirror ratio) | 1.985 and 1.983 |
+| vl at the VL crossing | 146.7 mV (DC) | 149.3 and 149.5 mV |
+| vh at the VH crossing | 500.3 mV (DC less the charge shift) | 501.2 and 500.8 mV |
+| vh, vl and ladder top with the references held | 505.96, 146.66, 646.8 mV (DC) | 506.11, 146.74, 646.9 mV |
+
+The DC ladder agreed, so the taps were right. The comparator in the drawn core is slower than
+its schematic by about 2.2 ns at VL and 3 ns at VH, which is the extracted wiring on its high
+impedance nodes o1 and o2. The current seen by each capacitor was 1.8 % lower and its phase-one
+current only 1.983 times it, against the DC ratio of 2.000, and the running shifts of vl and vh
+at the crossings were not those of the mean charge alone. The mean of vh while running
+(497.7 mV) also holds the dip at each connection of a reference input (17 mV, recovering over
+tens of nanoseconds), so a mean of vh is no measure of vh at the crossing.
+
+## Fix
+
+Every block deck now instantiates the sign-off netlist's mr_core, which is the extraction
+whenever the configuration lists the core's layout, and reaches the core's own nets (c1, c2,
+ref1, ref2, vh, vl, leg_a, leg_b) through sources on xcore.NET:
+
+- the comparator's trip points and delays force c1, c2, ref1 and ref2, so the drawn comparators
+  with their wiring and loads are the ones measured;
+- mr_phase's deck drives the drawn core, and each capacitor's C is the DC leg current over its
+  own phase-two slope, with the mirror ratio the ratio of its two slopes (the extracted MIM and
+  wiring capacitance is printed beside it);
+- the reference charge is read with vh and vl held at their DC values, and a shift deck then
+  reads vh and vl at the crossings with the ladder free. A bench source draws the mean current
+  Q f out of vh into vl until the transient starts, so the ladder starts at its running level
+  instead of building it with its own time constant. The model takes vh's and vl's shifts at
+  the crossings (dvh, and the new table dvl) from that deck.
+
+## Attempts at tt
+
+| decks | model f(32) | transistors f(32) | error |
+|---|---|---|---|
+| schematic blocks, extracted capacitors (commit 0ae0d56, trim bench) | 3.99977 MHz | 3.89206 MHz | +2.77 % |
+| drawn core; vh shift from the mean charge plus its ripple about a free period's mean (model bench, a version not kept) | 3.8686 MHz | 3.89206 MHz | -0.60 % |
+| drawn core; shift deck pre-drawn at the mean current (model bench, commit e20552a) | 3.8782 MHz | 3.89206 MHz | -0.36 % |
+
+The trim bench at tt with the last decks (commit e20552a before side B's delay cell changed)
+picked code 29 and measured 4.00168 MHz there, a model_err_pct of 0.3905.
+
+The block decks now take about two minutes of one thread for each run at tt, against about one
+minute for the schematic blocks, most of it the two DC sweeps of the drawn core.

@@ -1,0 +1,21 @@
+# Logic paths of the two sides
+
+The architecture holds the logic that halves the current (tlog1) and the logic that ends the
+half (tlog2) to within 0.5 ns of each other on each side. The model bench prints both from
+mr_phase's block deck on the drawn core (bench/phase_blocks.sp), and the row model_logic
+holds the larger |tlog2 - tlog1| of the two sides to 0.5 ns.
+
+With two dlygate4sd3 cells in each side's leg B path, the model bench at commit e20552a's parent
+(by hand, `signoff sim signoff/moonrise.toml model`) gave:
+
+| corner | tlog1 A | tlog2 A | tlog1 B | tlog2 B | larger gap |
+|---|---|---|---|---|---|
+| tt | 1.329 ns | 0.906 ns | 1.495 ns | 0.936 ns | 0.560 ns |
+| slow | 1.750 ns | 1.477 ns | 1.898 ns | 1.503 ns | 0.395 ns |
+| fast | 0.743 ns | 0.622 ns | 0.882 ns | 0.641 ns | 0.241 ns |
+
+Side B's first path ran 0.14 to 0.17 ns longer than side A's at every corner. The schematic
+blocks showed the same (1.763 against 1.903 ns at tt), and so did the macro at tt (1.445
+against 1.600 ns, read from the capacitor ramps), so it lies in the phase control and not in the
+core's wiring. Side B's second delay cell is now a dlygate4sd2, about 0.3 ns shorter. The model
+bench at tt then gave tlog1 B 1.209 ns and a larger gap of 0.423 ns (side A).
