@@ -124,7 +124,7 @@ proc file_mhz {file vdd from to count} {
 # One transient that stops, lets this script decide and resumes, with ngspice in pipe mode.
 # One session is open at a time; stops are counted, never timed.
 set ::session_limit 40e-6
-set ::session_stops 12
+set ::session_stops 40
 
 proc session_open {name} {
     set dir $::env(SIGNOFF_DIR)
@@ -139,7 +139,7 @@ proc session_open {name} {
     session_send "set noaskquit"
     session_send "set wr_vecnames"
     session_send "set wr_singlescale"
-    session_send "save v(clk) v(ready)"
+    session_send "save v(clk) v(ready) v(xdut.raw_clk) v(xdut.xcore.vh)"
 }
 
 proc session_send {command} {
@@ -163,8 +163,8 @@ proc session_send {command} {
     return $text
 }
 
-# Runs the transient on to a time, from its start or from the last stop, and writes CLK and
-# READY to NAME.txt.
+# Runs the transient on to a time, from its start or from the last stop, and writes CLK, READY,
+# raw_clk and vh to NAME.txt.
 proc session_run_to {time} {
     if {[incr ::session(stops)] > $::session_stops} {
         fail "$::session(name) needed more than $::session_stops stops"
@@ -185,7 +185,7 @@ proc session_run_to {time} {
     set ::session(now) $time
     set file [file join $::env(SIGNOFF_DIR) $::session(name).txt]
     file delete $file
-    session_send "wrdata $file v(clk) v(ready)"
+    session_send "wrdata $file v(clk) v(ready) v(xdut.raw_clk) v(xdut.xcore.vh)"
     return $file
 }
 
@@ -233,6 +233,61 @@ proc session_mhz {vdd from count period} {
     fail "fewer than $count CLK periods after $from s in $::session(name)"
 }
 
+# LADDER SETTLED
+# The ladder settles with its own time constant after the bias starts and after a step of VDD.
+# A window opens once vh's mean over a period of raw_clk has moved by less than 0.28 mV from
+# the period before, which is within 0.5 mV of its settled value for time constants of about a
+# period (0.29 us at tt, 0.33 us at slow). Means are over whole periods, between rises of
+# raw_clk, so that the dips at each connection of a reference input average out. Returns the
+# time, no earlier than from, at which the window may open.
+set ::settle_step 0.28e-3
+set ::settle_periods 12
+
+proc wave_mean {times values from to} {
+    set sum 0.0
+    set last_t ""
+    foreach t $times v $values {
+        if {$last_t ne "" && $t > $from && $last_t < $to} {
+            set a [expr {max($last_t, $from)}]
+            set b [expr {min($t, $to)}]
+            set slope [expr {($v - $last_v) / ($t - $last_t)}]
+            set va [expr {$last_v + $slope * ($a - $last_t)}]
+            set vb [expr {$last_v + $slope * ($b - $last_t)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set last_t $t
+        set last_v $v
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+proc session_settled {vdd from period} {
+    set file [file join $::env(SIGNOFF_DIR) $::session(name).txt]
+    for {set tries 0} {$tries <= $::settle_periods} {incr tries} {
+        if {$tries > 0 || ![file exists $file]} {
+            set file [session_run_to [expr {$::session(now) + $period}]]
+        }
+        lassign [::clockmeas::read_wave $file {xdut.raw_clk xdut.xcore.vh}] times columns
+        set vh [lindex $columns 1]
+        set rises {}
+        foreach edge [clock_edges $file xdut.raw_clk $vdd] {
+            lassign $edge at rising
+            if {$rising} {
+                lappend rises $at
+            }
+        }
+        for {set k 2} {$k < [llength $rises]} {incr k} {
+            lassign [lrange $rises [expr {$k - 2}] $k] a b c
+            if {$c < $from} continue
+            set step [expr {abs([wave_mean $times $vh $b $c] - [wave_mean $times $vh $a $b])}]
+            if {$step < $::settle_step} {
+                return $c
+            }
+        }
+    }
+    fail "vh in $::session(name) had not settled [expr {$::settle_periods}] periods after [expr {$from * 1e6}] us"
+}
+
 # CLK pulses that are runts after READY, and READY falls after it first rose. A pulse is judged
 # against the period of its own part of the run: before the TRIM change, after it, or the shorter
 # of the two where it spans the change.
@@ -273,7 +328,8 @@ proc macro_mhz {name code {temp ""} {extra ""}} {
     write_deck $name [macro_netlist $code "" $extra] $temp
     session_open $name
     set t_ready [session_ready $vdd]
-    set f [session_mhz $vdd [expr {$t_ready + $::settle}] $::periods 250e-9]
+    set from [session_settled $vdd [expr {$t_ready + $::settle}] 250e-9]
+    set f [session_mhz $vdd $from $::periods 250e-9]
     session_close
     return $f
 }
@@ -368,7 +424,9 @@ proc trim_run {} {
     session_open trim
     set t_ready [session_ready $vdd]
     set f_model [lindex $f $code]
-    set f_start [session_mhz $vdd [expr {$t_ready + $::settle}] $::periods [expr {1e-6 / $f_model}]]
+    set from [session_settled $vdd [expr {$t_ready + $::settle}] [expr {1e-6 / $f_model}]]
+    puts [format "ready_wait_us = %.4f" [expr {($from - $t_ready) * 1e6}]]
+    set f_start [session_mhz $vdd $from $::periods [expr {1e-6 / $f_model}]]
     set ratio [expr {$f_start / $f_model}]
     puts [format "model_err_pct = %.4f" [expr {100 * abs($f_start / $f_model - 1)}]]
     puts [format "f_start_mhz = %.5f" $f_start]

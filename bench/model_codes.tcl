@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # model_codes: the model against the transistors over the code range and across the trim tree's
 # larger carries, at codes 32, 31, 47, 48, 63 and 0 in that order, in one transient at 27 C and
-# the corner's supply. The macro starts at code 32 and is measured 1 us after READY, three of the
-# ladder's time constants at slow; each later code is measured once vh has come within 0.5 mV of
-# its settled value, a wait that the ladder's own block deck gives for that step. The model is
+# the corner's supply. The macro starts at code 32 and is measured once vh has settled after
+# READY; each later code is measured once vh has come within 0.5 mV of its settled value, a
+# wait that the ladder's own block deck gives for that step. The model is
 # fed by the block decks alone and is not calibrated on the run.
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -13,7 +13,7 @@ set codes {32 31 47 48 63 0}
 write_deck model_codes [macro_netlist 32] 27
 session_open model_codes
 set t_ready [session_ready $vdd]
-set from [expr {$t_ready + 1.0e-6}]
+set from [session_settled $vdd [expr {$t_ready + $::settle}] [expr {1e-6 / [lindex $f 32]}]]
 set previous 32
 set worst 0.0
 foreach code $codes {

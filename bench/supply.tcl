@@ -16,22 +16,25 @@ if {[info exists ::env(SIGNOFF_CODE)]} {
 puts "code = $code"
 
 # LEVELS
-# VDD moves in 100 ns, and each later window opens 0.5 us after the move, because the bias and
-# the ladder follow the supply with the ladder's own time constant.
+# VDD moves in 100 ns. The bias and the ladder follow the supply with the ladder's own time
+# constant, so every window, the first after READY too, opens once vh has settled.
 set ramp 0.1e-6
-set wait 0.5e-6
 set source "vvdd vdd 0 pwl(0 1.8 1 1.8)"
 write_deck supply [macro_netlist $code $source]
 session_open supply
 set t_ready [session_ready 1.8]
-set f(1.80) [session_mhz 1.8 [expr {$t_ready + $::settle}] $::periods 250e-9]
+set from [session_settled 1.8 [expr {$t_ready + $::settle}] 250e-9]
+set f(1.80) [session_mhz 1.8 $from $::periods 250e-9]
 set points {0 1.8}
 set level 1.8
 foreach next {1.62 1.98} {
     set start $::session(now)
     lappend points $start $level [expr {$start + $ramp}] $next
     session_send "alter @vvdd\[pwl\] = \[ [join $points] 1 $next \]"
-    set f($next) [session_mhz $next [expr {$start + $ramp + $wait}] $::periods [expr {1e-6 / $f(1.80)}]]
+    set period [expr {1e-6 / $f(1.80)}]
+    set from [session_settled $next [expr {$start + $ramp + $period}] $period]
+    puts [format "wait_%s_us = %.4f" $next [expr {($from - $start) * 1e6}]]
+    set f($next) [session_mhz $next $from $::periods $period]
     set level $next
 }
 session_close
