@@ -212,9 +212,10 @@ proc netlist_capacitance {} {
 # COMPARATOR
 # Trip points from DC sweeps of the capacitor input against the reference at VL and at VH of
 # codes 0, 32 and 63, then one transient of three half periods, one for each of those codes:
-# the capacitor input ramps at the phase-one slope through VL, the reference moves to VH 8 ns
-# after that crossing, and the ramp goes on at the phase-two slope through VH. Both sides'
-# comparators see the same input. Each output drives the two buffer inputs that it drives in
+# the capacitor input ramps at the phase-one slope through VL, the reference moves to VH 16 ns
+# after the ramp passes VL + 20 mV, so that a sample's offset still lets the comparator fire
+# first, and the ramp goes on at the phase-two slope through VH. Both sides' comparators see
+# the same input. Each output drives the two buffer inputs that it drives in
 # the macro (mr_phase and the sequencer's hook).
 set ::comparator_codes {0 32 63}
 
@@ -270,7 +271,7 @@ proc comparator_delays {vl vh_levels trips slope_one slope_two} {
     set crossings {}
     foreach vh $vh_levels {
         set start [expr {$slot + 20e-9}]
-        set turn [expr {$start + ($vl + 0.005) / $slope_one + 8e-9}]
+        set turn [expr {$start + ($vl + 0.02) / $slope_one + 16e-9}]
         set v_turn [expr {$slope_one * ($turn - $start)}]
         set stop [expr {$turn + ($vh + 0.06 - $v_turn) / $slope_two}]
         set end [expr {$stop + 20e-9}]

@@ -34,7 +34,7 @@ dowhile up < 0.9 and t_next < 13u
   let up = v(ready)[last]
 end
 meas tran t_ready when v(ready)=0.9 rise=1
-let t_next = t_ready + 1u
+let t_next = t_ready + 1.8u
 delete all
 stop when time > $&t_next
 resume

@@ -164,8 +164,12 @@ proc session_send {command} {
 }
 
 # Runs the transient on to a time, from its start or from the last stop, and writes CLK, READY,
-# raw_clk and vh to NAME.txt.
+# raw_clk and vh to NAME.txt. A time that the run has passed already needs no run.
 proc session_run_to {time} {
+    set file [file join $::env(SIGNOFF_DIR) $::session(name).txt]
+    if {$::session(started) && $time <= $::session(now) && [file exists $file]} {
+        return $file
+    }
     if {[incr ::session(stops)] > $::session_stops} {
         fail "$::session(name) needed more than $::session_stops stops"
     }
