@@ -176,7 +176,13 @@ proc session_run_to {time} {
     if {$time > $::session_limit} {
         fail "$::session(name) would run past [expr {$::session_limit * 1e6}] us"
     }
-    session_send "stop when time = $time"
+    # A stop on time = X was missed once at slow, so the stop is on time > X. ngspice keeps
+    # every stop, and an old one would hold at once, so they go before each resume; the save
+    # list of a run that has started stays as it is.
+    if {$::session(started)} {
+        session_send "delete all"
+    }
+    session_send "stop when time > $time"
     if {$::session(started)} {
         set text [session_send resume]
     } else {
@@ -269,7 +275,7 @@ proc session_settled {vdd from period} {
     set file [file join $::env(SIGNOFF_DIR) $::session(name).txt]
     for {set tries 0} {$tries <= $::settle_periods} {incr tries} {
         if {$tries > 0 || ![file exists $file]} {
-            set file [session_run_to [expr {$::session(now) + $period}]]
+            set file [session_run_to [expr {$::session(now) + 2 * $period}]]
         }
         lassign [::clockmeas::read_wave $file {xdut.raw_clk xdut.xcore.vh}] times columns
         set vh [lindex $columns 1]
