@@ -750,3 +750,71 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
      - The report step reads the sign-off tool's one-line output, .ci/run installs gnuplot,
        and CI runs ``make sim-report`` on the sign-off run's osc and power runs.
      - Done, run by every CI run.
+
+The real-number model
+---------------------
+
+The model (model/mr_osc.sv) is fed at each corner by block decks of the drawn core, run by the
+trim, supply, temp, cancel and model benches themselves (the note "Model parameters from the
+drawn core"). Each case below names its run. "The rehearsal" is ``bash .ci/run`` on a clean
+clone of commit d8cfc31 with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - Fix and run
+     - Status
+   * - M1
+     - The capacitor's voltage when the comparator switches already holds the delay, so offsets
+       read there and delays added to them count it twice.
+     - VosL and VosH are the drawn comparator's static trip points from DC sweeps with its inputs
+       forced (comparator_dc), and d1 and d2 run from the ideal ramp's crossing of that trip level
+       (comparator_tran) plus tlog1 and tlog2 from mr_phase's deck. Model bench at tt, commit
+       e20552a: VosL 1.845 mV, VosH 1.443 mV at code 32, td1 7.02 ns, td2 8.80 ns. Read at the
+       switching, VosL would have been 1.85 + 6.66 mV/ns x 7.02 ns = 48.6 mV.
+     - Done.
+   * - M2
+     - model_agree from a model fitted in the run that it is judged against cannot fail.
+     - The model takes only the block decks of its own run. A mismatch sample's measured f at
+       the model's code calibrates the sweep, and the ratio is printed as trim.calibration, apart
+       from trim.model_err_pct. The rehearsal: model_err_pct 0.3230, 0.0969 and 0.6161 % for
+       the nominal parts at tt, slow and fast (codes 28, 2 and 57); the samples' calibration
+       ratios 0.977 to 1.089, and their f after the second pick 3.977 to 4.017 MHz.
+     - model_agree met at tt and slow, missed at fast after three attempts (signoff/pending).
+   * - M3
+     - The ladder still settles after a TRIM change, and when READY rises at slow.
+     - After a TRIM change the window waits for the ladder's block deck to bring vh within
+       0.5 mV (trim.settle_us). After READY and after each supply step a window opens once vh's
+       mean over a period has moved by less than 0.28 mV (the note "The ladder at READY": trim at
+       slow, code 2, 1.615 us after READY). The rehearsal waited 0.87, 1.62 and 0.37 us after
+       READY for the nominal parts at tt, slow and fast, and 0.50 to 1.02 us after the samples'
+       TRIM changes. The osc bench gives first_period 0.1657, 0.6785 and 0.1072 % at tt, slow
+       and fast (commit d8cfc31 with the deck's probe window of 1.8 us).
+     - The precharge is not built; first_period is open.
+   * - M4
+     - A circuit fault inside the drawn core is not simulated, since the extraction is.
+     - The fault phase_delay_cell_size sits in mr_phase, a schematic block, and is caught by
+       model_logic from the model bench, which runs the block decks alone (about two minutes
+       of one thread a corner). Model bench with the patch (by hand, tt and slow): 0.6502 ns at
+       tt against 0.5, 0.4227 ns at slow. Two shortening slips are not caught (signoff/pending).
+     - Caught at tt; see the rehearsal's faults check.
+   * - M5
+     - The model's error over the whole code range and across the tree's carries, not only at
+       the corners' codes.
+     - ``make review-model-codes``: codes 32, 31, 47, 48, 63 and 0 in one transient at tt,
+       slow and fast, each window opened on a settled ladder. Run of commit d8cfc31 (working tree), model against transistors at codes 32, 31, 47,
+       48, 63 and 0: tt +0.308, +0.312, +0.417, +0.391, +0.344, +0.135 %; slow +0.002, +0.005,
+       +0.087, +0.045, -0.776, -0.138 %; fast +0.536, +0.545, +0.668, +0.633, +0.607, +0.385 %
+       (transistors over model, less one). Steps 31/32, model against transistors: 0.919 and
+       0.923 % at tt, 0.920 and 0.923 % at slow, 0.904 and 0.913 % at fast; steps 47/48: 0.929
+       and 0.956 %, 0.935 and 0.978 %, 0.917 and 0.951 %.
+     - Recorded. Over the 0.3 % aim at tt and fast and at code 63 at slow, and the 47/48 step over 0.95 % on transistors at every corner (model-range, trim-step-carry).
+   * - M6
+     - Simulated microseconds against a two-core CI.
+     - The table of whole-macro microseconds in the note "CI time on a two-core machine".
+       Whole-macro microseconds went from 359.3 (commit 6e8b1f9) to 369.8 in the rehearsal;
+       the settled-ladder waits outweigh the cuts.
+     - Not met (ci-time).

@@ -27,33 +27,42 @@ voltage at every corner (the note "VH while running").
 
 ## Results
 
-All figures below are from one whole run of `bash .ci/run` on a clean clone of commit 57d3bae
-with an empty HOME (2954 s wall on 8 cores, 245 CPU-minutes of user and system time with two
-review simulations running beside it, over the 180 limit; the run of 7e095c7, with the same
-circuits and figures, took 273 alone, and the best run, of bd7c55e, took 197.6, see the note
-"CI time on a two-core machine"). Every macro-level row runs with the drawn and
-extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the bias,
-phase control, supply-detect reset and pin cells are schematics, and the bias rows are from the
-bias block's own schematic bench. The trimmed rows use the code that the trim step picks from
-f(32) at 27 C and the ladder's designed tap ratios (codes 29, 3 and 57 at tt, slow and fast),
-because the real-number model is not built yet.
+The figures below are from the rehearsal run, `bash .ci/run` on a clean clone of commit d8cfc31
+with an empty HOME, which was stopped before its end. Osc at slow, supply at slow and the trim
+bench at slow come from `signoff sim` at slow on the benches as fixed since (a probe window too
+short for the slow clock, a session stop that ngspice passed, a reference step that came before
+a mismatch sample's first firing), and por_dip at fast, which that run did not reach, from the
+whole run of 57d3bae with the same circuit and deck. Every macro-level row runs with the drawn
+and extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the
+bias, phase control, supply-detect reset and pin cells are schematics, and the bias rows are
+from the bias block's own schematic bench. The trimmed rows use the code that the real-number
+model picks from its own run's block decks (codes 28, 2 and 57 at tt, slow and fast), and every
+window opens once the ladder has settled.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.890 | | | extracted core | met |
-| osc_halves | at least 40 | 55 | 42 | 73 | extracted core | met |
-| supply (%) | 0.5 | 0.159 | 0.291 | 0.083 | extracted core | met (slow depends on its windows, see signoff/pending) |
-| temp (%) | 2.0 (stretch 1.0) | 0.442 | 0.776 | 0.913 | extracted core | met, stretch met |
-| cancel (%) | 1.0 | 0.406 | 0.746 | | extracted core | met |
-| wake (us) | 3.0 | 2.173 | 2.326 | 2.033 | extracted core | met |
+| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.886 | | | extracted core | met |
+| osc_halves | at least 40 | 42 | 42 | 43 | extracted core | met |
+| first_period (%), own row | 0.25 | 0.166 | 0.679 | 0.107 | extracted core | open at slow (ladder-precharge) |
+| trim_low | 0.80 | 0.7505 | 0.7491 | 0.7535 | model | met |
+| trim_high | 1.20 | 1.3390 | 1.3390 | 1.3321 | model | met |
+| trim_step (%) | 1.0 | 0.923 | 0.929 | 0.911 | model | met |
+| trim_reach (MHz) | 3.96 to 4.04 | 4.0312 | 4.0045 | 4.0163 | extracted core | met |
+| trim_reach_mc (MHz), 5 samples | 3.96 to 4.04 | 3.980 to 3.997 | 3.969 to 4.002 | 3.989 to 4.017 | extracted core | met |
+| model_agree (%) | 0.5 | 0.323 | 0.062 | 0.616 | model and extracted core | open at fast |
+| model_logic (ns), own row | 0.5 | 0.423 | 0.297 | 0.121 | drawn core, block decks | met |
+| supply (%) | 0.5 | 0.255 | 0.388 | 0.162 | extracted core | met |
+| temp (%) | 2.0 (stretch 1.0) | 0.662 | 0.276 | 0.898 | extracted core | met, stretch met |
+| cancel (%) | 1.0 | 0.635 | 0.659 | | extracted core | met |
+| wake (us) | 3.0 | 2.174 | 2.326 | 2.033 | extracted core | met |
 | recover (us) | 6.0 | 2.783 | 3.186 | 2.392 | extracted core | met |
-| idd_active (uA) | 90 at tt | 69.48 | | | extracted core | met |
+| idd_active (uA) | 90 at tt | 69.45 | | | extracted core | met |
 | idd_pd (uA) | 2.0 at fast | | | 1.445 | extracted core | met |
-| duty (%), stretch | 47 to 53 | 50.02 | 50.00 | 50.10 | extracted core | met |
+| duty (%), stretch | 47 to 53 | 50.07 | 50.01 | 50.14 | extracted core | met |
 | por_ramp hold (us) | 0.1 to 2.5 | 0.842 | 2.243 | 0.260 | extracted core | met |
 | por_dip hold (us) | see signoff/moonrise.toml | 0.617 | 1.348 | 0.365 | extracted core | met |
 | bias start (us) | see signoff/moonrise.toml | 0.145 | 0.596 | 0.451 | schematic | met |
-| trim, model, sequencer bench and flow rows | | | | | | open: not built yet |
+| sequencer bench and flow rows | | | | | | open: not built yet |
 
 The recovery after the 1 us dip to 0.8 V takes 0.6 to 1.0 us longer than in the run of
 849b18d, because 0.8 V lies under the falling threshold of the supply-detect reset, which now
@@ -81,6 +90,7 @@ On a fresh machine of this kind (Debian with the SKY130 kit, ngspice, Verilator,
 - `make sim` runs the main job: the osc and power benches of the macro at typical side by side (about 5 minutes), then prints the frequency, duty, clean halves, READY time and active current with their units, and writes build/sim/osc_tt.png with CLK and the two capacitor ramps. `bash .ci/run` installs gnuplot-nox, which the plot needs, and `make test` runs the same printing and plotting on the sign-off run's osc and power runs.
 - `make test` passes the tests, as CI runs them: the measurement and model tests, then `signoff run` on every configuration in signoff/, then the list of open rows.
 - `make bench BENCH=wake CORNER=slow` runs one bench at one corner while designing.
+- `make bench BENCH=model CORNER=tt` runs the model's block decks on the drawn core and its 64-code sweep with no macro transient, and prints every parameter that the trimmed benches give the model. `make review-model-codes` compares the model with the transistors at codes 0, 31, 32, 47, 48 and 63 at tt, slow and fast.
 - `make model` compiles the real-number model of the oscillator and its all-codes sweep in Icarus. `vvp -n build/model/mr_osc_sweep.vvp +params=FILE` prints the frequency at every trim code (`+periods=N` sets the number of measured periods, 4 by default). The parameter file has one `name value` or `name code value` line per item in SI units, and the model stops on a missing, repeated, unknown or unreadable item.
 
 The project needs `signoff`, the sign-off tool installed on these machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay open the verdict is SIGNOFF OPEN.

@@ -148,3 +148,39 @@ The two commits simulate the same circuits and gave the same figures, yet the ru
 more CPU time than the run that shared its cores, so the machine's own speed moves more than
 anything added since 849b18d (mr_refcomp's 16 devices, the fall detector of mr_por). Both runs
 are over the 180 limit.
+
+## Simulated microseconds
+
+CPU-minutes move 15 to 50 % with the machine, so the whole-macro transient that each bench
+simulates is counted instead: for a plain deck its stop time, for a command bench the session
+ends that it prints as sim_us. Block decks of the model's parameters are not in the count (about
+two minutes of one thread for each trimmed run at tt, see the note "Model parameters from the
+drawn core"). Before is commit 6e8b1f9, counted from its decks and windows; after is the
+rehearsal run of commit d8cfc31 (`bash .ci/run` on a clean clone with an empty HOME), with osc, supply and trim at slow from `signoff sim` on the benches as fixed after it (commit c8a16a5).
+
+| bench | corners | before, each corner | after, each corner | before | after |
+|---|---|---|---|---|---|
+| osc | tt, slow, fast | 9.8 | 7.95, 9.65, 6.54 | 29.4 | 24.1 |
+| core (core.toml) | tt | 9.8 | 7.94 | 9.8 | 7.9 |
+| wake | tt, slow, fast | 6.5 | 6.5 | 19.5 | 19.5 |
+| recover | tt, slow, fast | 9.0 | 9.0 | 27.0 | 27.0 |
+| power | tt, fast | 10.5 | 10.5 | 21.0 | 21.0 |
+| timeout | tt | 8.0 | 8.0 | 8.0 | 8.0 |
+| por_ramp | tt, slow, fast | 7.1 | 7.1 | 21.3 | 21.3 |
+| por_dip | tt, slow, fast | 10.9 | 10.9 | 32.6 | 32.6 |
+| trim, nominal and 5 samples | tt, slow, fast | about 27.6 | 36.6, 36.0, 32.6 | 82.8 | 105.2 |
+| supply | tt, slow, fast | about 14.1 | 10.5, 11.0, 9.8 | 42.3 | 31.3 |
+| temp, 4 temperatures | tt, slow, fast | about 15.3 | 17.7, 20.1, 15.7 | 45.8 | 53.5 |
+| cancel, 2 runs | tt, slow | about 9.9 | 8.6, 9.8 | 19.9 | 18.4 |
+| total | | | | 359.3 | 369.8 |
+
+The osc and core decks now stop 22 periods after READY instead of at 9.8 us, a nominal trim run
+needs no pick window and no second window, and the supply bench trims and steps VDD in one
+session. Those cuts came to about 35 us. They are outweighed by the waits for a settled
+ladder (the note "The ladder at READY"): a window opens 0.4 to 1.6 us after READY instead of
+0.1 us, a supply step waits 1.8 to 2.1 us instead of 0.5 us, and a mismatch sample whose
+calibrated code differs waits 0.5 to 1.0 us for the ladder after the TRIM change. The total
+did not fall by a fifth; it rose by 10.5 us (2.9 %). The mend is the precharge of the ladder top at the
+bias start (ladder-precharge on signoff/pending), which would remove the wait after READY
+from all 37 trimmed runs.
+
