@@ -101,13 +101,6 @@ proc macro_netlist {code {vdd_source ""} {extra ""}} {
         "xdut vdd 0 en clkref trim5 trim4 trim3 trim2 trim1 trim0 clk ready moonrise_osc $extra"] \n]
 }
 
-# The same as a batch deck that runs to stop and writes CLK, READY and saves to wave.txt.
-proc macro_body {code stop {vdd_source ""} {extra ""} {saves ""}} {
-    return [join [list [macro_netlist $code $vdd_source $extra] \
-        ".control" "save v(clk) v(ready) $saves" "tran 0.1n $stop 0 0.6n" \
-        "set wr_vecnames" "set wr_singlescale" "wrdata wave.txt v(clk) v(ready) $saves" ".endc"] \n]
-}
-
 # Frequency of CLK in MHz between two times of a waveform file, over at least count periods.
 proc file_mhz {file vdd from to count} {
     set options [list --signal clk --vdd $vdd --from $from --min-cycles $count]
