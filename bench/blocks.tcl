@@ -84,7 +84,7 @@ proc drawn_core {trim {controls {}}} {
         }
         lappend lines "vsw_$net $net 0 $value"
     }
-    lappend lines "xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 [join $::switch_nets] out1 out2 mr_core"
+    lappend lines "xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 [join $::switch_nets] out1 out2 ladder_top mr_core"
     foreach side {1 2} {
         foreach load {a b} {
             lappend lines "xout$side$load out$side 0 0 vdd vdd out$side$load sky130_fd_sc_hd__buf_1"

@@ -3,6 +3,7 @@ moonrise-osc core: whole macro at TRIM 32 with the extracted core, at least 20 p
 .include ../spice/mr_bias.spice
 .include ../spice/mr_phase.spice
 .include ../spice/mr_por.spice
+.include ../spice/mr_pre.spice
 .include pins.inc
 .param vdd=1.8 tref=250n tref_delay=37n code=32
 

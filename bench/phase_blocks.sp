@@ -34,7 +34,7 @@ vtb2 trim_b2 0 {vdd}
 vtb1 trim_b1 0 {vdd}
 vtb0 trim_b0 0 {vdd}
 xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h out1 out2 mr_core
++ dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h out1 out2 ladder_top mr_core
 xout1a out1 0 0 vdd vdd out1a sky130_fd_sc_hd__buf_1
 xout1b out1 0 0 vdd vdd out1b sky130_fd_sc_hd__buf_1
 xout2a out2 0 0 vdd vdd out2a sky130_fd_sc_hd__buf_1

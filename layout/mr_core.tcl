@@ -41,7 +41,7 @@ set tracks {c1 ref1 vl top leg_a leg_b vh ref2 c2 VSS vbp_l vbp_c vbpc vbp_t VDD
     dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h
     trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp1 cmp2}
 set ports {VDD VSS vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3
-    trim_b2 trim_b1 trim_b0 dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h cmp1 cmp2}
+    trim_b2 trim_b1 trim_b0 dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h cmp1 cmp2 top}
 set track_pitch 0.9
 set index 0
 foreach net $tracks {
