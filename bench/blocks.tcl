@@ -111,15 +111,16 @@ proc ladder_dc {} {
         "vleg_a xcore.leg_a 0 0.3" "vleg_b xcore.leg_b 0 0.3" "iq xcore.vh xcore.vl dc 0" \
         ".control" "dc vcode 0 63 1" \
         "set wr_vecnames" "set wr_singlescale" \
-        "wrdata ladder_dc.txt v(xcore.vh) v(xcore.vl) v(xcore.top)" \
+        "wrdata ladder_dc.txt v(xcore.vh) v(xcore.vl) v(ladder_top)" \
         {*}[concat {*}[lmap code $::comparator_codes {list "alter iq dc = 0" "alter vcode dc = $code" "op" \
             "let a = v(xcore.vh)" "echo vh_free_$code = \$&a" "alter iq dc = 1u" "op" \
             "let a = v(xcore.vh)" "echo vh_drawn_$code = \$&a"}]] \
         "alter iq dc = 0" "alter vcode dc = 32" "op" \
         "let phase_one = v(xcore.vl) / 2" "let phase_two = (v(xcore.vl) + v(xcore.vh)) / 2" \
-        "alter vleg_a dc = \$&phase_two" "alter vleg_b dc = \$&phase_two" "op" \
+        "set phase_one = \$&phase_one" "set phase_two = \$&phase_two" \
+        "alter vleg_a dc = \$phase_two" "alter vleg_b dc = \$phase_two" "op" \
         "let ia = abs(i(vleg_a))" "print ia" \
-        "alter vleg_a dc = \$&phase_one" "alter vleg_b dc = \$&phase_one" "op" \
+        "alter vleg_a dc = \$phase_one" "alter vleg_b dc = \$phase_one" "op" \
         "let i1 = abs(i(vleg_a)) + abs(i(vleg_b))" "print i1" ".endc"] \n]
     block_deck ladder_dc $body
     set text [run_deck ladder_dc]
@@ -130,7 +131,7 @@ proc ladder_dc {} {
         }
     }
     set vh [dict get $columns v(xcore.vh)]
-    set result [dict create vh $vh vl [lindex [dict get $columns v(xcore.vl)] 32] top [dict get $columns v(xcore.top)]]
+    set result [dict create vh $vh vl [lindex [dict get $columns v(xcore.vl)] 32] top [dict get $columns v(ladder_top)]]
     set r_qh {}
     foreach code $::comparator_codes {
         set figures [log_figures $text [list vh_free_$code vh_drawn_$code]]

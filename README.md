@@ -23,7 +23,9 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
 
 Inside mr_core, mr_refcomp returns the charge that the reference inputs carry from vh to vl, a
 fixed fraction of Ic, so that VH while running stays within 3 mV of the ladder's own tap
-voltage at every corner (the note "VH while running").
+voltage at every corner (the note "VH while running"). Beside the core, mr_pre holds the
+ladder's top at its running level while the phase control is in reset, so that the ladder has
+settled when the oscillator starts (the note "Precharge of the ladder top").
 
 ## Results
 
@@ -43,7 +45,7 @@ window opens once the ladder has settled.
 |---|---|---|---|---|---|---|
 | osc_freq_tt (MHz) | 3.8 to 4.2 | 3.886 | | | extracted core | met |
 | osc_halves | at least 40 | 42 | 42 | 43 | extracted core | met |
-| first_period (%), own row | 0.25 | 0.166 | 0.679 | 0.107 | extracted core | open at slow (ladder-precharge) |
+| first_period (%), own row | 0.25 | 0.050 | 0.157 | 0.097 | extracted core | met (osc by `signoff sim`, commit c77b84f) |
 | trim_low | 0.80 | 0.7505 | 0.7491 | 0.7535 | model | met |
 | trim_high | 1.20 | 1.3390 | 1.3390 | 1.3321 | model | met |
 | trim_step (%) | 1.0 | 0.923 | 0.929 | 0.911 | model | met |
@@ -54,7 +56,7 @@ window opens once the ladder has settled.
 | supply (%) | 0.5 | 0.255 | 0.388 | 0.162 | extracted core | met |
 | temp (%) | 2.0 (stretch 1.0) | 0.662 | 0.276 | 0.898 | extracted core | met, stretch met |
 | cancel (%) | 1.0 | 0.635 | 0.659 | | extracted core | met |
-| wake (us) | 3.0 | 2.174 | 2.326 | 2.033 | extracted core | met |
+| wake (us) | 3.0 | 2.177 | 2.354 | 2.028 | extracted core | met (`signoff sim`, commit c77b84f) |
 | recover (us) | 6.0 | 2.783 | 3.186 | 2.392 | extracted core | met |
 | idd_active (uA) | 90 at tt | 69.45 | | | extracted core | met |
 | idd_pd (uA) | 2.0 at fast | | | 1.445 | extracted core | met |

@@ -34,9 +34,10 @@ ladder's own block deck for that step (ladder_settle in bench/lib.tcl). In the r
 window opened 1.615 us after READY, and the model then agreed with the transistors within
 0.0969 % (code 2, 4.00430 MHz).
 
-## Still open
+## The mend
 
-The mend at the cause, a precharge of the ladder top while the bias starts, is not built. It
-needs a new device and port inside the drawn core. The row first_period of the project's
-configuration holds the first whole period after READY to 0.25 % of the settled period at
-TRIM 32, and stays on signoff/pending until then.
+mr_pre precharges the ladder top to IL R while the phase control is in reset (the note
+"Precharge of the ladder top"). The first whole period after READY at TRIM 32 is now within
+0.0497, 0.1565 and 0.0974 % of the settled period at tt, slow and fast (osc, commit c77b84f),
+held by the row first_period (0.25 %). The settled-ladder check before each window stays: what
+it waits for now is mostly the running shift of vh, which starts at the release.

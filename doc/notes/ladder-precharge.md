@@ -1,0 +1,62 @@
+# Precharge of the ladder top
+
+The ladder is fed at its top by the current source IL, so its taps settle with the whole
+string's resistance against the trim tree's device capacitance (0.33 us at slow, the note "The
+ladder at READY"). At slow the first whole period after READY ran 0.68 % fast at TRIM 32.
+
+## The circuit
+
+mr_pre (spice/mr_pre.spice, a schematic block like mr_bias) works while phase_rst_b is low:
+
+- a boost leg of four mirror units on vbp_l and vbpc, 2 IL, into the top through an nfet;
+- a shunt of R/2 from the top to VSS, built from the ladder's own mix (4 of its 8
+  res_generic_po pieces, 32 segments of w=2.85, 13 narrow units) so that it tracks R.
+
+The top then sits at (3 IL)(R/3) = IL R, the level it keeps once the oscillator runs, and a tap
+that sat behind R_below now sits behind R_below || (R_above + R/2), about half at code 32. Both
+parts leave together at the release. mr_core brings the ladder top out as the port top; the
+macro routes it to mr_pre as ladder_top. In power-down vbp_l is at VDD, so the block draws
+nothing.
+
+A study with ideal sources on the schematic ladder at slow (IL stepped at 0.1 us, released at
+0.9 us) put vh at the release 5.35 % low without a precharge, and 0.66, 0.18 and 0.10 % low for
+a boost of 1, 2 and 3 IL with shunts of R, R/2 and R/3. Two IL is where more boost stops
+paying, because the taps still charge through the string itself.
+
+## Design failures on the way
+
+Hand decks: the extracted mr_core and the bias of the rehearsal run folder of commit d8cfc31,
+EN at 0.1 us, TRIM 32, the legs held at 0.3 V, mr_pre's phase_rst_b from a bench source. The
+level is vh after 2.9 us of precharge against vh 4 us after the release.
+
+1. Shunt of 26 narrow units and 4 generic pieces (63.4 kOhm): the level read 1.91 % low at
+   slow, 1.24 % at tt and 0.46 % at fast. With sense sources in the boost leg and the shunt, the
+   boost was 2 IL within 0.5 %, but the shunt was 2.9 % under R/2 at slow and 1.9 % at tt: the
+   ladder's R is 129.7 kOhm at tt, not the 127.9 kOhm of the tap table, and the narrow units
+   move less with the corner than the segments. Fix: the ladder's own mix, with the segments'
+   length set so that the level matched (+0.11, +0.04 and -0.04 % at slow, tt and fast).
+2. Switch at the shunt's foot: after the release vh went from 0.30 % high to 0.11 % low 0.7 us
+   later at tt. The shunt's nodes, left floating, charged up to the top's voltage from the top
+   at each release. Fix: the switch sits at the top of the shunt, W=10, so the shunt empties
+   into VSS. The level is then +0.44, +0.02 and -0.13 % at slow, tt and fast (27 C), the switch's
+   resistance making the spread; at slow 125 C +0.35 %, at fast -40 C -0.11 %.
+
+Seen and not mended: when the boost leg's cascodes turn off at the release, they kick vbpc up
+by 26 mV (hand deck at slow), which the cascode bias's weak diode takes about 1 us to bring back.
+IL and Ic move together (a leg +0.19 % at the kick), so f hardly moves, and the osc bench's
+first_period holds it.
+
+## Results
+
+osc with the extracted core, `signoff sim signoff/moonrise.toml osc` at tt, slow and fast on
+commit c77b84f; wake the same:
+
+| corner | first_period before (d8cfc31) | first_period now | wake now (us) |
+|---|---|---|---|
+| tt | 0.1657 % | 0.0497 % | 2.1768 |
+| slow | 0.6785 % | 0.1565 % | 2.3537 |
+| fast | 0.1072 % | 0.0974 % | 2.0276 |
+
+At slow what is left is the running shift of vh by the reference inputs' charge, which starts at
+the release and settles with the ladder's own time constant; the precharge brings the top to
+IL R, not to the running level.
