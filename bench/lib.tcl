@@ -132,7 +132,7 @@ proc session_open {name} {
     session_send "set noaskquit"
     session_send "set wr_vecnames"
     session_send "set wr_singlescale"
-    session_send "save v(clk) v(ready) v(xdut.raw_clk) v(xdut.xcore.vh)"
+    session_send "save v(clk) v(ready) v(xdut.raw_clk) v(xdut.xcore.vh) v(xdut.xcore.vl)"
 }
 
 proc session_send {command} {
@@ -188,7 +188,7 @@ proc session_run_to {time} {
     set ::session(now) $time
     set file [file join $::env(SIGNOFF_DIR) $::session(name).txt]
     file delete $file
-    session_send "wrdata $file v(clk) v(ready) v(xdut.raw_clk) v(xdut.xcore.vh)"
+    session_send "wrdata $file v(clk) v(ready) v(xdut.raw_clk) v(xdut.xcore.vh) v(xdut.xcore.vl)"
     return $file
 }
 
@@ -237,12 +237,13 @@ proc session_mhz {vdd from count period} {
 }
 
 # LADDER SETTLED
-# The ladder settles with its own time constant after the bias starts and after a step of VDD.
-# A window opens once vh's mean over a period of raw_clk has moved by less than 0.28 mV from
-# the period before, which is within 0.5 mV of its settled value for time constants of about a
-# period (0.29 us at tt, 0.33 us at slow). Means are over whole periods, between rises of
-# raw_clk, so that the dips at each connection of a reference input average out. Returns the
-# time, no earlier than from, at which the window may open.
+# The ladder settles with its own time constant after a step of VDD, and after the release the
+# reference inputs' charge moves vh and vl to their running levels. A window opens once the mean
+# of vh - vl/2, which sets the half period, over a period of raw_clk has moved by less than
+# 0.28 mV from the period before: within about 0.5 mV of its settled value for time constants
+# of about a period (0.29 us at tt, 0.33 us at slow), or 0.1 % of f. Means are over whole
+# periods, between rises of raw_clk, so that the dips at each connection of a reference input
+# average out. Returns the time, no earlier than from, at which the window may open.
 set ::settle_step 0.28e-3
 set ::settle_periods 12
 
@@ -270,8 +271,8 @@ proc session_settled {vdd from period} {
         if {$tries > 0 || ![file exists $file]} {
             set file [session_run_to [expr {$::session(now) + 2 * $period}]]
         }
-        lassign [::clockmeas::read_wave $file {xdut.raw_clk xdut.xcore.vh}] times columns
-        set vh [lindex $columns 1]
+        lassign [::clockmeas::read_wave $file {xdut.raw_clk xdut.xcore.vh xdut.xcore.vl}] times columns
+        set vh [lmap h [lindex $columns 1] l [lindex $columns 2] {expr {$h - 0.5 * $l}}]
         set rises {}
         foreach edge [clock_edges $file xdut.raw_clk $vdd] {
             lassign $edge at rising
@@ -288,7 +289,7 @@ proc session_settled {vdd from period} {
             }
         }
     }
-    fail "vh in $::session(name) had not settled [expr {$::settle_periods}] periods after [expr {$from * 1e6}] us"
+    fail "vh - vl/2 in $::session(name) had not settled [expr {$::settle_periods}] periods after [expr {$from * 1e6}] us"
 }
 
 # CLK pulses that are runts after READY, and READY falls after it first rose. A pulse is judged
