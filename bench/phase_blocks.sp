@@ -42,16 +42,20 @@ xout2b out2 0 0 vdd vdd out2b sky130_fd_sc_hd__buf_1
 
 * FIRINGS
 * Each side: a 3 ns pulse at the VL firing, 30 ns after its capacitor's release (about 0.2 V at
-* 2Ic/C), and a 6 ns pulse at the VH firing 30 ns later (about 0.1 V more at Ic/C), through a
-* buf_1 as the comparator's output stage would drive them. Side 2's firings follow c2's
-* release, which comes about 1 ns after side 1's second firing, and side 1 runs once more, so
-* that both sides are read on a release that follows the other side's half, as in the
-* running macro, and not on the first release after phase reset.
+* 2Ic/C), and a 6 ns pulse at the VH firing 90 ns later, through a buf_1 as the comparator's
+* output stage would drive them. By then the ramp at Ic/C has reached 0.45 V at slow and 0.58 V
+* at fast, near VH at the codes that the corners trim to: the other capacitor's voltage at a
+* release sets how much charge leg A brings over from it, which is in vstart. With the VH
+* firing 30 ns after the VL firing (about 0.33 V at fast) vstart read 4.18 mV at fast against
+* 6.29 mV in the macro at code 57. Side 2's firings follow c2's release, which comes about 1 ns
+* after side 1's second firing, and side 1 runs once more, so that both sides are read on a
+* release that follows the other side's half, as in the running macro, and not on the first
+* release after phase reset.
 vrst rst_src 0 pwl(0 0 200n 0 200.2n {vdd})
 xrst rst_src 0 0 vdd vdd phase_rst_b sky130_fd_sc_hd__buf_1
-vf1 f1 0 pwl(0 0 230n 0 230.2n {vdd} 233n {vdd} 233.2n 0 260n 0 260.2n {vdd} 266n {vdd} 266.2n 0
-+ 352n 0 352.2n {vdd} 355n {vdd} 355.2n 0 382n 0 382.2n {vdd} 388n {vdd} 388.2n 0)
-vf2 f2 0 pwl(0 0 291n 0 291.2n {vdd} 294n {vdd} 294.2n 0 321n 0 321.2n {vdd} 327n {vdd} 327.2n 0)
+vf1 f1 0 pwl(0 0 230n 0 230.2n {vdd} 233n {vdd} 233.2n 0 320n 0 320.2n {vdd} 326n {vdd} 326.2n 0
++ 472n 0 472.2n {vdd} 475n {vdd} 475.2n 0 562n 0 562.2n {vdd} 568n {vdd} 568.2n 0)
+vf2 f2 0 pwl(0 0 351n 0 351.2n {vdd} 354n {vdd} 354.2n 0 441n 0 441.2n {vdd} 447n {vdd} 447.2n 0)
 xf1 f1 0 0 vdd vdd cmp1 sky130_fd_sc_hd__buf_1
 xf2 f2 0 0 vdd vdd cmp2 sky130_fd_sc_hd__buf_1
 * the sequencer's hook buffer on each firing net, as in the macro
@@ -61,7 +65,7 @@ xphase vdd 0 cmp1 cmp2 phase_rst_b vdd vdd raw_clk clk ready dis1 dis2 sa1 sa2 s
 
 .control
 save v(xcore.c1) v(xcore.c2) v(cmp1) v(cmp2) v(dis1) v(dis2) v(raw_clk)
-tran 0.05n 400n 0 0.2n
+tran 0.05n 600n 0 0.2n
 * firings and releases
 meas tran f1a when v(cmp1)=@HALF@ rise=3
 meas tran f1b when v(cmp1)=@HALF@ rise=4

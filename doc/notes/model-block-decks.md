@@ -62,3 +62,29 @@ picked code 29 and measured 4.00168 MHz there, a model_err_pct of 0.3905.
 
 The block decks now take about two minutes of one thread for each run at tt, against about one
 minute for the schematic blocks, most of it the two DC sweeps of the drawn core.
+
+## The model at fast, term by term
+
+model_agree stayed at 0.62 to 0.65 % at fast (the model's period long). A hand run of the trim
+deck at fast, code 57 (run folder of `signoff sim signoff/moonrise.toml trim --corner fast
+--samples 0` on commit c77b84f, the same deck in batch with c1, cmp1, vh, vl, dis1 and dis2
+saved, 4.4 us), took one of side 1's halves apart against the same run's model parameters:
+
+| term | macro | model | effect on the half (model less macro) |
+|---|---|---|---|
+| vstart, phase-one line at the release | 6.29 mV | 4.18 mV | +0.25 ns |
+| VL trip (vl at the firing plus VosL) | 150.53 mV | 148.77 mV | -0.21 ns |
+| td1 + tlog1 | 7.011 ns | 6.808 ns | -0.20 ns |
+| td2 + tlog2 | 8.562 ns | 8.315 ns | +0.25 ns |
+| VH trip (vh before the firing plus VosH) | 591.03 mV | 592.02 mV | -0.24 ns |
+| phase-one and phase-two slopes | 8.298, 4.191 V/us | 8.303, 4.184 V/us | under 0.05 ns |
+
+The half read 124.31 ns against the model's 124.96 ns. The largest single term that the block
+decks measure under other conditions than the macro's is vstart: at each release leg A still
+joins the new capacitor to the old one, whose voltage was about 0.33 V in mr_phase's deck (its
+VH firing 30 ns after the VL firing) and 0.59 V in the macro. The deck's VH firing now comes
+90 ns after the VL firing, so that the old capacitor stands near VH at the trimmed codes (0.45 V
+at slow, 0.58 V at fast). Model bench at fast on the same commit with that deck: vstart 6.83 and
+6.21 mV, f(57) 4.00114 MHz against 3.99115 before; with the transistors' 4.01702 MHz at code 57
+from the trim run above, model_err_pct would read 0.397 %. vstart still follows the code through
+the old capacitor's voltage (about 8 mV per volt at fast), which a single figure leaves out.
