@@ -1,12 +1,9 @@
 * mr_pre: precharge of the ladder top while the phase control is held in reset
 * The ladder is fed at its top by IL and settles against the trim tree's capacitance with its
 * whole resistance R (0.33 us at slow). While phase_rst_b is low this block adds 2 IL into the
-* top and a shunt of a little under R/2 from the top to VSS, so that the top sits near IL R and
-* gets there about twice as fast at code 32. Both leave together at the release.
-* The target is the running level, not the idle one: once the oscillator runs, the reference
-* inputs' charge takes vh down and vl up, by -5.3 and +2.6 mV at code 32 at fast (the model's
-* block decks), which moves vh - vl/2 by about 1.5 % at every corner and code. The shunt is
-* therefore 2.3 % under R/2, which puts the ladder 1.5 % under IL R.
+* top and a shunt of R/2 from the top to VSS: the top then sits at (3 IL) (R/3) = IL R, the level
+* it keeps while idle, and a tap at code 32 gets there about twice as fast. Both leave together
+* at the release.
 .subckt mr_pre VDD VSS vbp_l vbpc phase_rst_b top
 
 * CONTROL
@@ -31,44 +28,44 @@ xsw bst pre top VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * The ladder's own mix, so that the shunt tracks R over corners and temperature: of its 8
 * res_generic_po pieces 4, of its 63 segments (w=2.85, 360.16 um, 63 heads) 32, and of its 27
 * narrow res_high_po units 13, the switch above standing for about half a unit. The segments'
-* length, 5.67 um against the mean 5.72 um, sets the level: 1.36, 1.57 and 1.66 % under the idle
-* level at slow, tt and fast (27 C), 1.19 to 1.70 % at -40 and 125 C.
+* length, 6.09 um against the mean 5.72 um, sets the level: +0.24, +0.01 and -0.11 % from the
+* idle level at slow, tt and fast (27 C), -0.15 to +0.42 % at -40 and 125 C.
 xrg1 sh1 sh sky130_fd_pr__res_generic_po w=1 l=61.26
 xrg2 sh2 sh1 sky130_fd_pr__res_generic_po w=1 l=61.26
 xrg3 sh3 sh2 sky130_fd_pr__res_generic_po w=1 l=61.26
 xrg4 g0 sh3 sky130_fd_pr__res_generic_po w=1 l=61.26
-xrs1 g1 g0 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs2 g2 g1 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs3 g3 g2 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs4 g4 g3 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs5 g5 g4 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs6 g6 g5 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs7 g7 g6 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs8 g8 g7 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs9 g9 g8 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs10 g10 g9 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs11 g11 g10 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs12 g12 g11 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs13 g13 g12 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs14 g14 g13 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs15 g15 g14 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs16 g16 g15 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs17 g17 g16 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs18 g18 g17 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs19 g19 g18 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs20 g20 g19 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs21 g21 g20 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs22 g22 g21 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs23 g23 g22 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs24 g24 g23 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs25 g25 g24 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs26 g26 g25 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs27 g27 g26 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs28 g28 g27 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs29 g29 g28 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs30 g30 g29 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs31 g31 g30 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
-xrs32 n0 g31 VSS sky130_fd_pr__res_high_po w=2.85 l=5.67
+xrs1 g1 g0 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs2 g2 g1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs3 g3 g2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs4 g4 g3 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs5 g5 g4 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs6 g6 g5 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs7 g7 g6 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs8 g8 g7 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs9 g9 g8 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs10 g10 g9 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs11 g11 g10 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs12 g12 g11 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs13 g13 g12 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs14 g14 g13 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs15 g15 g14 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs16 g16 g15 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs17 g17 g16 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs18 g18 g17 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs19 g19 g18 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs20 g20 g19 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs21 g21 g20 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs22 g22 g21 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs23 g23 g22 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs24 g24 g23 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs25 g25 g24 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs26 g26 g25 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs27 g27 g26 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs28 g28 g27 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs29 g29 g28 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs30 g30 g29 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs31 g31 g30 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
+xrs32 n0 g31 VSS sky130_fd_pr__res_high_po w=2.85 l=6.09
 xru1 n1 n0 VSS sky130_fd_pr__res_high_po w=0.35 l=1
 xru2 n2 n1 VSS sky130_fd_pr__res_high_po w=0.35 l=1
 xru3 n3 n2 VSS sky130_fd_pr__res_high_po w=0.35 l=1

@@ -37,9 +37,20 @@ level is vh after 2.9 us of precharge against vh 4 us after the release.
    length set so that the level matched (+0.11, +0.04 and -0.04 % at slow, tt and fast).
 2. Switch at the shunt's foot: after the release vh went from 0.30 % high to 0.11 % low 0.7 us
    later at tt. The shunt's nodes, left floating, charged up to the top's voltage from the top
-   at each release. Fix: the switch sits at the top of the shunt, W=10, so the shunt empties
-   into VSS. The level is then +0.44, +0.02 and -0.13 % at slow, tt and fast (27 C), the switch's
-   resistance making the spread; at slow 125 C +0.35 %, at fast -40 C -0.11 %.
+   at each release. Fix: the switch sits at the top of the shunt, so the shunt empties into VSS.
+   At W=10 the level was +0.44, +0.02 and -0.13 % at slow, tt and fast (27 C), the switch's
+   resistance making the spread; W=20 with the segments at 6.09 um gives +0.24, +0.01 and
+   -0.11 %, and -0.15 to +0.42 % at -40 and 125 C.
+3. Precharge to the running level (commit fca9e3d, by then with the settled check on
+   vh - vl/2): once the oscillator runs, the reference inputs' charge takes vh's mean 5 to 9 mV
+   under the idle level, so the shunt was made 2.3 % short of R/2 to put the ladder 1.5 % under
+   IL R. The trim bench's nominal runs (`signoff sim ... trim --samples 0`) then waited longer
+   for a settled ladder after READY, not shorter: 0.87, 0.87 and 0.87 us at tt, slow and fast
+   against 0.62, 1.12 and 0.87 us at the idle level. Per-period means of vh showed it rising
+   after the release in both cases, by about 6 and 2.4 mV at tt: right after the release the
+   reference inputs pull vh down quickly, and the slow part that follows rises, whatever the
+   level. A part of it is the bias: during the last 0.18 us before the release the precharged
+   vh still rose by about 1 mV at tt, so IL was still settling. The level went back to IL R.
 
 Seen and not mended: when the boost leg's cascodes turn off at the release, they kick vbpc up
 by 26 mV (hand deck at slow), which the cascode bias's weak diode takes about 1 us to bring back.
