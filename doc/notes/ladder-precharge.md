@@ -41,11 +41,11 @@ level is vh after 2.9 us of precharge against vh 4 us after the release.
    At W=10 the level was +0.44, +0.02 and -0.13 % at slow, tt and fast (27 C), the switch's
    resistance making the spread; W=20 with the segments at 6.09 um gives +0.24, +0.01 and
    -0.11 %, and -0.15 to +0.42 % at -40 and 125 C.
-3. Precharge to the running level (commit fca9e3d, by then with the settled check on
+3. Precharge to the running level (commit 73d34d8, by then with the settled check on
    vh - vl/2): once the oscillator runs, the reference inputs' charge takes vh's mean 5 to 9 mV
    under the idle level, so the shunt was made 2.3 % short of R/2 to put the ladder 1.5 % under
    IL R. The trim bench's nominal runs (`signoff sim ... trim --samples 0`) then waited longer
-   for a settled ladder after READY, not shorter: 0.87, 0.87 and 0.87 us at tt, slow and fast
+   for a settled ladder after READY, not shorter: 0.87, 1.12 and 0.87 us at tt, slow and fast
    against 0.62, 1.12 and 0.87 us at the idle level. Per-period means of vh showed it rising
    after the release in both cases, by about 6 and 2.4 mV at tt: right after the release the
    reference inputs pull vh down quickly, and the slow part that follows rises, whatever the
