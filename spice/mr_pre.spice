@@ -10,19 +10,29 @@
 xinv phase_rst_b VSS VSS VDD VDD pre sky130_fd_sc_hd__inv_1
 
 * BOOST LEG
-* Four units of the mirror's IL leg (pfet W=4 L=2 under a cascode W=4 L=1 on vbp_l and vbpc),
-* so the boost is 2 IL at every corner and temperature with the units' matching alone.
-xmp1 mp1 vbp_l VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp1 bst vbpc mp1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 mp2 vbp_l VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp2 bst vbpc mp2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3 mp3 vbp_l VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp3 bst vbpc mp3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp4 mp4 vbp_l VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp4 bst vbpc mp4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Four units of the mirror's IL leg (pfet W=4 L=2 under a cascode W=4 L=1), so the boost is 2 IL
+* at every corner and temperature with the units' matching alone. Their gates are joined to
+* vbp_l and vbpc only while pre is high and pulled to VDD otherwise: turned off at the drain,
+* the leg's falling current kicked vbp_l up by 22 mV through the units' gate-drain capacitance,
+* and IL into the ladder fell by about 0.6 % for tens of nanoseconds (vh 1.7 % low after the
+* release at tt, hand deck).
+xgl bgl pre vbp_l VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgc bgc pre vbpc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xul bgl pre VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xuc bgc pre VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp1 mp1 bgl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp1 bst bgc mp1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 mp2 bgl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp2 bst bgc mp2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 mp3 bgl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp3 bst bgc mp3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp4 mp4 bgl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp4 bst bgc mp4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet switch: the top stays under 0.8 V, where an nfet with its gate at VDD still conducts;
 * its drop sits in series with a current source and does not enter the level.
 xsw bst pre top VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half-size dummy on the top, driven the other way, takes back the switch's charge at the release
+xswd top phase_rst_b top VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SHUNT
 * The ladder's own mix, so that the shunt tracks R over corners and temperature: of its 8
@@ -84,4 +94,9 @@ xru13 VSS n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1
 * constant. W=20 with its source at the top (0.6 to 0.7 V): W=10 left 0.5 % between slow and
 * fast in the level, W=20 0.3 %.
 xsh top pre sh VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* At the release the switch's channel charge and its gate's edge through the overlap left about
+* 15 fC on the top, which took vh down by 13 mV (2.5 %) at tt and let it back with the ladder's
+* own time constant. A half-size dummy with its drain and source on the top, driven by
+* phase_rst_b, takes the same charge back.
+xshd top phase_rst_b top VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends mr_pre
