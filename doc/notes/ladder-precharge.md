@@ -47,15 +47,21 @@ level is vh after 2.9 us of precharge against vh 4 us after the release.
    IL R. The trim bench's nominal runs (`signoff sim ... trim --samples 0`) then waited longer
    for a settled ladder after READY, not shorter: 0.87, 1.12 and 0.87 us at tt, slow and fast
    against 0.62, 1.12 and 0.87 us at the idle level. Per-period means of vh showed it rising
-   after the release in both cases, by about 6 and 2.4 mV at tt: right after the release the
-   reference inputs pull vh down quickly, and the slow part that follows rises, whatever the
-   level. A part of it is the bias: during the last 0.18 us before the release the precharged
-   vh still rose by about 1 mV at tt, so IL was still settling. The level went back to IL R.
-
-Seen and not mended: when the boost leg's cascodes turn off at the release, they kick vbpc up
-by 26 mV (hand deck at slow), which the cascode bias's weak diode takes about 1 us to bring back.
-IL and Ic move together (a leg +0.19 % at the kick), so f hardly moves, and the osc bench's
-first_period holds it.
+   after the release in both cases, by about 6 and 2.4 mV at tt: vh fell at the release
+   whatever the level, which item 4 traces to the precharge's own switching. The level went
+   back to IL R.
+4. The release itself took the ladder down. In a hand deck at tt with the release at 1.8 us
+   (the legs held, no oscillation), vh fell by 13 mV (2.5 %) within 50 ns of the release and
+   came back with the ladder's time constant. Two causes, in that deck:
+   - the switches' channel charge and their gates' falling edge through the overlap, about
+     15 fC onto the top: half-size dummies with drain and source on the top, driven by
+     phase_rst_b, took vh's fall to 1.7 %;
+   - the boost leg, turned off at its drain, kicked vbp_l by 22 mV (and vbpc by 34 mV) through
+     its units' gate-drain capacitance as their drains rose, and IL fell by about 0.6 % for tens
+     of nanoseconds. Fix: the leg's gates are joined to vbp_l and vbpc through nfet pass
+     switches while pre is high and pulled to VDD otherwise, so it turns off at its gates.
+   With both, vh after the release stays within 0.17 % at tt (0.03 % 0.4 us later), 0.05 % at
+   slow and 0.50 % at fast (0.11 % 0.4 us later), and neither bias line moves.
 
 ## Results
 
