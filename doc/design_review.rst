@@ -782,18 +782,26 @@ clone of commit d8cfc31 with an empty HOME.
        the model's code calibrates the sweep, and the ratio is printed as trim.calibration, apart
        from trim.model_err_pct. The rehearsal: model_err_pct 0.3230, 0.0969 and 0.6161 % for
        the nominal parts at tt, slow and fast (codes 28, 2 and 57); the samples' calibration
-       ratios 0.977 to 1.089, and their f after the second pick 3.977 to 4.017 MHz.
-     - model_agree met at tt and slow, missed at fast after three attempts (signoff/pending).
+       ratios 0.977 to 1.089, and their f after the second pick 3.977 to 4.017 MHz. A hand run of
+       the trim deck at fast took a half apart term by term (the note "Model parameters from the
+       drawn core"): vstart was read in mr_phase's deck with the old capacitor at 0.33 V, not near
+       VH as in the macro. With the deck's VH firing 90 ns after its VL firing, the nominal parts
+       gave 0.0970, 0.3148 and 0.4063 % (codes 29, 2 and 57; `signoff sim` of trim with no
+       samples, commit b32e79c).
+     - model_agree met at tt, slow and fast.
    * - M3
      - The ladder still settles after a TRIM change, and when READY rises at slow.
      - After a TRIM change the window waits for the ladder's block deck to bring vh within
-       0.5 mV (trim.settle_us). After READY and after each supply step a window opens once vh's
-       mean over a period has moved by less than 0.28 mV (the note "The ladder at READY": trim at
-       slow, code 2, 1.615 us after READY). The rehearsal waited 0.87, 1.62 and 0.37 us after
-       READY for the nominal parts at tt, slow and fast, and 0.50 to 1.02 us after the samples'
-       TRIM changes. The osc bench gives first_period 0.1657, 0.6785 and 0.1072 % at tt, slow
-       and fast (commit d8cfc31 with the deck's probe window of 1.8 us).
-     - The precharge is not built; first_period is open.
+       0.5 mV (trim.settle_us). mr_pre precharges the ladder top to IL R while the phase control
+       is in reset (2 IL of boost into a shunt of R/2 in the ladder's own mix), and turns off at
+       its gates with dummies on its switches, so that the release moves neither the ladder nor
+       the bias lines (the note "Precharge of the ladder top"). first_period went from 0.1657,
+       0.6785 and 0.1072 % (commit d8cfc31) to 0.0603, 0.0988 and 0.1273 % at tt, slow and fast
+       (osc by `signoff sim`, commit b32e79c). After READY and after each supply step a window
+       still opens only once the mean of vh - vl/2 over a period has moved by less than 0.28 mV,
+       since the reference inputs' running shift starts at the release: 0.88, 0.62 and 0.62 us
+       after READY for the nominal trim runs, against 0.87, 1.62 and 0.37 us before.
+     - Done; the wait for the running shift stays.
    * - M4
      - A circuit fault inside the drawn core is not simulated, since the extraction is.
      - The fault phase_delay_cell_size sits in mr_phase, a schematic block, and is caught by

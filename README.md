@@ -38,20 +38,21 @@ whole run of 57d3bae with the same circuit and deck. Every macro-level row runs 
 and extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the
 bias, phase control, supply-detect reset and pin cells are schematics, and the bias rows are
 from the bias block's own schematic bench. The trimmed rows use the code that the real-number
-model picks from its own run's block decks (codes 28, 2 and 57 at tt, slow and fast), and every
+model picks from its own run's block decks (codes 29, 2 and 57 at tt, slow and fast, since commit
+cbc6a89; 28, 2 and 57 before), and every
 window opens once the ladder has settled.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
 | osc_freq_tt (MHz) | 3.8 to 4.2 | 3.886 | | | extracted core | met |
 | osc_halves | at least 40 | 42 | 42 | 43 | extracted core | met |
-| first_period (%), own row | 0.25 | 0.050 | 0.157 | 0.097 | extracted core | met (osc by `signoff sim`, commit c77b84f) |
+| first_period (%), own row | 0.25 | 0.060 | 0.099 | 0.127 | extracted core | met (osc by `signoff sim`, commit b32e79c) |
 | trim_low | 0.80 | 0.7505 | 0.7491 | 0.7535 | model | met |
 | trim_high | 1.20 | 1.3390 | 1.3390 | 1.3321 | model | met |
 | trim_step (%) | 1.0 | 0.923 | 0.929 | 0.911 | model | met |
-| trim_reach (MHz) | 3.96 to 4.04 | 4.0312 | 4.0045 | 4.0163 | extracted core | met |
+| trim_reach (MHz) | 3.96 to 4.04 | 3.9942 | 4.0047 | 4.0174 | extracted core | met (trim by `signoff sim`, commit b32e79c) |
 | trim_reach_mc (MHz), 5 samples | 3.96 to 4.04 | 3.980 to 3.997 | 3.969 to 4.002 | 3.989 to 4.017 | extracted core | met |
-| model_agree (%) | 0.5 | 0.323 | 0.062 | 0.616 | model and extracted core | open at fast |
+| model_agree (%) | 0.5 | 0.097 | 0.315 | 0.406 | model and extracted core | met (trim by `signoff sim`, commit b32e79c) |
 | model_logic (ns), own row | 0.5 | 0.423 | 0.297 | 0.121 | drawn core, block decks | met |
 | supply (%) | 0.5 | 0.255 | 0.388 | 0.162 | extracted core | met |
 | temp (%) | 2.0 (stretch 1.0) | 0.662 | 0.276 | 0.898 | extracted core | met, stretch met |

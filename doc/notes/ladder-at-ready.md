@@ -38,6 +38,7 @@ window opened 1.615 us after READY, and the model then agreed with the transisto
 
 mr_pre precharges the ladder top to IL R while the phase control is in reset (the note
 "Precharge of the ladder top"). The first whole period after READY at TRIM 32 is now within
-0.0497, 0.1565 and 0.0974 % of the settled period at tt, slow and fast (osc, commit c77b84f),
-held by the row first_period (0.25 %). The settled-ladder check before each window stays: what
-it waits for now is mostly the running shift of vh, which starts at the release.
+0.0603, 0.0988 and 0.1273 % of the settled period at tt, slow and fast (osc, commit b32e79c),
+held by the row first_period (0.25 %). The settled-ladder check before each window stays, on
+vh - vl/2: what it waits for now is the running shift of vh and vl, which starts at the
+release.

@@ -65,15 +65,22 @@ level is vh after 2.9 us of precharge against vh 4 us after the release.
 
 ## Results
 
-osc with the extracted core, `signoff sim signoff/moonrise.toml osc` at tt, slow and fast on
-commit c77b84f; wake the same:
+osc and the trim bench's nominal part with the extracted core, `signoff sim
+signoff/moonrise.toml osc trim --corner C --samples 0` on commit b32e79c; the first column from
+the rehearsal run of commit d8cfc31, before the precharge. The wait is from READY until the
+first window may open (trim.ready_wait_us: vh's mean over a period still moving by 0.28 mV or
+more, and from commit 73d34d8 that of vh - vl/2).
 
-| corner | first_period before (d8cfc31) | first_period now | wake now (us) |
-|---|---|---|---|
-| tt | 0.1657 % | 0.0497 % | 2.1768 |
-| slow | 0.6785 % | 0.1565 % | 2.3537 |
-| fast | 0.1072 % | 0.0974 % | 2.0276 |
+| corner | first_period before | first_period now | ready_wait before | ready_wait now |
+|---|---|---|---|---|
+| tt | 0.1657 % | 0.0603 % | 0.87 us | 0.88 us |
+| slow | 0.6785 % | 0.0988 % | 1.62 us | 0.62 us |
+| fast | 0.1072 % | 0.1273 % | 0.37 us | 0.62 us |
 
-At slow what is left is the running shift of vh by the reference inputs' charge, which starts at
-the release and settles with the ladder's own time constant; the precharge brings the top to
-IL R, not to the running level.
+wake at c77b84f (the first precharge): 2.1768, 2.3537 and 2.0276 us at tt, slow and fast.
+
+What the wait still holds is the running shift of vh and vl that the reference inputs' charge
+sets up once the oscillator runs, with the ladder's own time constant: per-period means of
+vh - vl/2 at tt fell by 1.18, 0.59 and 0.29 mV after the release, and at slow rose by 0.64,
+0.31 and 0.14 mV. Its sign differs between the corners, so no one precharge level takes it
+away; the wait is about a third shorter summed over the three corners, not gone.

@@ -88,3 +88,11 @@ at slow, 0.58 V at fast). Model bench at fast on the same commit with that deck:
 6.21 mV, f(57) 4.00114 MHz against 3.99115 before; with the transistors' 4.01702 MHz at code 57
 from the trim run above, model_err_pct would read 0.397 %. vstart still follows the code through
 the old capacitor's voltage (about 8 mV per volt at fast), which a single figure leaves out.
+
+With that deck, the trim bench's nominal parts (`signoff sim signoff/moonrise.toml trim
+--corner C --samples 0`, commit b32e79c) gave model_err_pct 0.0970, 0.3148 and 0.4063 % at tt,
+slow and fast (codes 29, 2 and 57), against 0.3499, 0.0611 and 0.6548 % with the VH firing 30 ns
+after the VL firing (commit 73d34d8). model_agree (0.5 %) is met at the three corners. Slow moved
+the other way: its trimmed code is 2, where VH (0.41 V) lies under the 0.45 V that the deck's
+old capacitor reaches there, so vstart now reads high for that code; a vstart that follows the
+code is the next term.
