@@ -1,6 +1,6 @@
 # moonrise-osc datasheet
 
-moonrise-osc gives a 4 MHz clock, trimmed once at 27 C, from 1.62 to 1.98 V and -40 to 125 C. Two 2.98 pF MIM capacitors take turns, one per CLK half period, and the comparator delay cancels to first order. The core (ladder, mirror, charge return, switches, capacitors and comparators) is drawn, and every macro figure below is simulated with its extraction; the bias, phase control, supply-detect reset and pin cells are transistor-level schematics.
+moonrise-osc gives a 4 MHz clock, trimmed once at 27 C, from 1.62 to 1.98 V and -40 to 125 C. Two 2.98 pF MIM capacitors take turns, one per CLK half period, and the comparator delay cancels to first order. The core (ladder, mirror, charge return, switches, capacitors and comparators) is drawn, and every macro figure below is simulated with its extraction; the bias, ladder precharge, phase control, supply-detect reset and pin cells are transistor-level schematics.
 
 ## Operation
 
