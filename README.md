@@ -36,7 +36,7 @@ short for the slow clock, a session stop that ngspice passed, a reference step t
 a mismatch sample's first firing), and por_dip at fast, which that run did not reach, from the
 whole run of 57d3bae with the same circuit and deck. Every macro-level row runs with the drawn
 and extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the
-bias, phase control, supply-detect reset and pin cells are schematics, and the bias rows are
+bias, ladder precharge, phase control, supply-detect reset and pin cells are schematics, and the bias rows are
 from the bias block's own schematic bench. The trimmed rows use the code that the real-number
 model picks from its own run's block decks (codes 29, 2 and 57 at tt, slow and fast, since commit
 cbc6a89; 28, 2 and 57 before), and every
