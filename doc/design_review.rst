@@ -823,6 +823,7 @@ clone of commit d8cfc31 with an empty HOME.
    * - M6
      - Simulated microseconds against a two-core CI.
      - The table of whole-macro microseconds in the note "CI time on a two-core machine".
-       Whole-macro microseconds went from 359.3 (commit 6e8b1f9) to 369.8 in the rehearsal;
-       the settled-ladder waits outweigh the cuts.
+       Whole-macro microseconds went from 359.3 (commit 6e8b1f9) to 369.8 in the rehearsal of
+       d8cfc31, with the settled-ladder waits, and to 358.5 in the rehearsal of e5c3e7b with the
+       ladder precharge (the wait after READY shorter at slow, not at tt).
      - Not met (ci-time).

@@ -184,3 +184,34 @@ did not fall by a fifth; it rose by 10.5 us (2.9 %). The mend is the precharge o
 bias start (ladder-precharge on signoff/pending), which would remove the wait after READY
 from all 37 trimmed runs.
 
+
+## With the ladder precharge
+
+Rehearsal `bash .ci/run` on a clean clone of commit e5c3e7b with an empty HOME, on this
+machine with its eight threads free: make test took 5217 s of wall time and 34475 s user plus
+141 s system CPU (577 CPU-minutes). The CPU-minutes of a run that has eight threads to itself
+are not comparable with the runs pinned to two cores above: the same work counted 219 and 273
+CPU-minutes there. The microseconds, counted as above from that run's folders (por_dip at fast
+wrote no waveform and is counted at its stop time):
+
+| bench | corners | after (d8cfc31) | now, each corner | now |
+|---|---|---|---|---|
+| osc | tt, slow, fast | 24.1 | 7.97, 9.70, 6.54 | 24.2 |
+| core (core.toml) | tt | 7.9 | 7.97 | 8.0 |
+| wake | tt, slow, fast | 19.5 | 6.5 | 19.5 |
+| recover | tt, slow, fast | 27.0 | 9.0 | 27.0 |
+| power | tt, fast | 21.0 | 10.5 | 21.0 |
+| timeout | tt | 8.0 | 8.0 | 8.0 |
+| por_ramp | tt, slow, fast | 21.3 | 7.1 | 21.3 |
+| por_dip | tt, slow, fast | 32.6 | 10.86, 10.82, 10.9 | 32.6 |
+| trim, nominal and 5 samples | tt, slow, fast | 105.2 | 36.06, 29.37, 34.08 | 99.5 |
+| supply | tt, slow, fast | 31.3 | 10.60, 10.31, 10.52 | 31.4 |
+| temp, 4 temperatures | tt, slow, fast | 53.5 | 17.02, 15.74, 16.24 | 49.0 |
+| cancel, 2 runs | tt, slow | 18.4 | 8.64, 8.38 | 17.0 |
+| total | | 369.8 | | 358.5 |
+
+The precharge took the nominal trim runs' wait after READY from 0.87, 1.62 and 0.37 us to
+0.88, 0.62 and 0.62 us (the note "Precharge of the ladder top"); what is left is the running
+shift of vh and vl that the reference inputs set up after the release, with the ladder's own
+time constant. The total, 358.5 us, is back at the 359.3 us of commit 6e8b1f9, not the 287 us
+that a fifth less would be.
