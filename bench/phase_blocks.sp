@@ -61,7 +61,7 @@ xf2 f2 0 0 vdd vdd cmp2 sky130_fd_sc_hd__buf_1
 * the sequencer's hook buffer on each firing net, as in the macro
 xhook1 cmp1 0 0 vdd vdd hook1 sky130_fd_sc_hd__buf_1
 xhook2 cmp2 0 0 vdd vdd hook2 sky130_fd_sc_hd__buf_1
-xphase vdd 0 cmp1 cmp2 phase_rst_b vdd vdd raw_clk clk ready dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h mr_phase
+xphase vdd 0 cmp1 cmp2 phase_rst_b vdd vdd raw_clk clk ready dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h vdd mr_phase
 
 .control
 save v(xcore.c1) v(xcore.c2) v(cmp1) v(cmp2) v(dis1) v(dis2) v(raw_clk)

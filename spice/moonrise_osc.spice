@@ -32,7 +32,7 @@ xcore VDD VSS vbp_l vbp_c vbpc vbp_t trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 tri
 xpre VDD VSS vbp_l vbpc phase_rst_b ladder_top mr_pre
 
 * PHASE CONTROL
-xphase VDD VSS cmp1 cmp2 phase_rst_b gate_en seq_ready raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h mr_phase
+xphase VDD VSS cmp1 cmp2 phase_rst_b gate_en seq_ready raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h por_b mr_phase
 
 * SEQUENCER
 xpor VDD VSS por_b mr_por

@@ -1,6 +1,6 @@
 * mr_phase: phase control in sky130_fd_sc_hd cells
 * raw_clk low runs side A (c1, cmp1), raw_clk high runs side B (c2, cmp2).
-.subckt mr_phase VDD VSS cmp1 cmp2 phase_rst_b gate_en ready_in raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h
+.subckt mr_phase VDD VSS cmp1 cmp2 phase_rst_b gate_en ready_in raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h por_b
 
 * COMPARATOR INPUTS
 xbc1 cmp1 VSS VSS VDD VDD k1 sky130_fd_sc_hd__buf_1
@@ -73,6 +73,11 @@ xr2h ph2 ph2_d VSS VSS VDD VDD r2h sky130_fd_sc_hd__and2_1
 * CLOCK GATE AND OUTPUTS
 * The gate's latch holds its enable while raw_clk is high, so a late gate_en never cuts a pulse.
 xgate raw_clk gate_en VSS VSS VDD VDD gclk sky130_fd_sc_hd__dlclkp_1
-xclk gclk VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_4
+* While VDD comes back from a dip, raw_clk and the gate's latch can come up high before the phase
+* reset reaches them, and the buffer drove a 10 ns CLK pulse at 0.85 V (por_dip at tt). por_b,
+* low until VDD is back, holds the buffer's input low; a watchdog reset leaves por_b high, so
+* the gate still holds a CLK pulse whole across it.
+xgpor gclk por_b VSS VSS VDD VDD gclk_p sky130_fd_sc_hd__and2_1
+xclk gclk_p VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_4
 xrdy ready_in VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_4
 .ends mr_phase
