@@ -111,7 +111,7 @@ proc ladder_dc {} {
         "vleg_a xcore.leg_a 0 0.3" "vleg_b xcore.leg_b 0 0.3" "iq xcore.vh xcore.vl dc 0" \
         ".control" "dc vcode 0 63 1" \
         "set wr_vecnames" "set wr_singlescale" \
-        "wrdata ladder_dc.txt v(xcore.vh) v(xcore.vl) v(ladder_top)" \
+        "wrdata ladder_dc.txt v(xcore.vh) v(xcore.vl)" \
         {*}[concat {*}[lmap code $::comparator_codes {list "alter iq dc = 0" "alter vcode dc = $code" "op" \
             "let a = v(xcore.vh)" "echo vh_free_$code = \$&a" "alter iq dc = 1u" "op" \
             "let a = v(xcore.vh)" "echo vh_drawn_$code = \$&a"}]] \
@@ -131,7 +131,7 @@ proc ladder_dc {} {
         }
     }
     set vh [dict get $columns v(xcore.vh)]
-    set result [dict create vh $vh vl [lindex [dict get $columns v(xcore.vl)] 32] top [dict get $columns v(ladder_top)]]
+    set result [dict create vh $vh vl [lindex [dict get $columns v(xcore.vl)] 32]]
     set r_qh {}
     foreach code $::comparator_codes {
         set figures [log_figures $text [list vh_free_$code vh_drawn_$code]]

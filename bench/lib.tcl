@@ -272,7 +272,7 @@ proc session_settled {vdd from period} {
             set file [session_run_to [expr {$::session(now) + 2 * $period}]]
         }
         lassign [::clockmeas::read_wave $file {xdut.raw_clk xdut.xcore.vh xdut.xcore.vl}] times columns
-        set vh [lmap h [lindex $columns 1] l [lindex $columns 2] {expr {$h - 0.5 * $l}}]
+        set level [lmap h [lindex $columns 1] l [lindex $columns 2] {expr {$h - 0.5 * $l}}]
         set rises {}
         foreach edge [clock_edges $file xdut.raw_clk $vdd] {
             lassign $edge at rising
@@ -283,7 +283,7 @@ proc session_settled {vdd from period} {
         for {set k 2} {$k < [llength $rises]} {incr k} {
             lassign [lrange $rises [expr {$k - 2}] $k] a b c
             if {$c < $from} continue
-            set step [expr {abs([wave_mean $times $vh $b $c] - [wave_mean $times $vh $a $b])}]
+            set step [expr {abs([wave_mean $times $level $b $c] - [wave_mean $times $level $a $b])}]
             if {$step < $::settle_step} {
                 return $c
             }

@@ -29,7 +29,9 @@ xcp3 bst bgc mp3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xmp4 mp4 bgl VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp4 bst bgc mp4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * nfet switch: the top stays under 0.8 V, where an nfet with its gate at VDD still conducts;
-* its drop sits in series with a current source and does not enter the level.
+* its drop sits in series with a current source and does not enter the level. It is kept with
+* the leg off at its gates, so that the four cascodes' drain capacitance stays off the top while
+* the oscillator runs (removing it was not tried).
 xsw bst pre top VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half-size dummy on the top, driven the other way, takes back the switch's charge at the release
 xswd top phase_rst_b top VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
