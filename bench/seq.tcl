@@ -44,35 +44,17 @@ for {set code 0} {$code < 64} {incr code} {
 set params [file join $dir seq_params.txt]
 spit $params $text
 
-# SEQUENCER COPY
-# Icarus 13 has no inside operator, so the copy spells each set test out as equalities. Any
-# other use of the word stops the bench. The model's timescale goes on the first line, to
-# keep the line numbers.
-set rtl [slurp [file join $root rtl mr_seq.sv]]
-set pattern {(\w+) inside \{([A-Za-z_][A-Za-z_0-9, ]*)\}}
-while {[regexp -indices $pattern $rtl whole name members]} {
-    set subject [string range $rtl {*}$name]
-    set tests [lmap member [split [string range $rtl {*}$members] ,] {
-        string cat "$subject == " [string trim $member]
-    }]
-    set rtl [string replace $rtl {*}$whole "([join $tests { || }])"]
-}
-if {[regexp {\minside\M} [regsub -all -line {//.*$} $rtl ""]]} {
-    fail "rtl/mr_seq.sv holds an inside expression that the bench cannot spell out"
-}
-set copy [file join $dir mr_seq.sv]
-spit $copy "`timescale 1ns/1fs $rtl"
-
-
 # COMPILE
 # A warning fails the bench, except Icarus's note that an always_comb reading part of a
-# vector wakes on every bit of it, which only adds evaluations.
-set benign [string cat {^} [string map {. \\.} $copy] \
+# vector wakes on every bit of it, which only adds evaluations. The RTL has no delays and no
+# timescale of its own, so it takes the model's without a warning.
+set rtl [file join $root rtl mr_seq.sv]
+set benign [string cat {^} [string map {. \\.} $rtl] \
     {:\d+: sorry: constant selects in always_\* processes are not fully supported \(the process will be sensitive to all bits in '[^']+'\)\.$}]
 foreach top {seq_tb seq_reset_tb} {
     set log [file join $dir $top.iverilog.log]
-    set status [catch {exec iverilog -g2012 -Wall -s $top -o [file join $dir $top.vvp] \
-        [file join $root bench $top.sv] [file join $root model mr_osc.sv] $copy >& $log}]
+    set status [catch {exec iverilog -g2012 -Wall -Wno-timescale -s $top -o [file join $dir $top.vvp] \
+        [file join $root bench $top.sv] [file join $root model mr_osc.sv] $rtl >& $log}]
     set text [string trim [slurp $log]]
     foreach line [split $text \n] {
         if {$line ne "" && ![regexp $benign $line]} {

@@ -190,10 +190,11 @@ module mr_seq (
       state       <= state_next;
       dwell       <= (state_next != state) ? 2'd0 : dwell + {1'b0, !dwell_done};
       bias_en     <= state_next != OFF;
-      phase_rst_b <= state_next inside {RUN, STOP, CLOSED, ABORT};
+      phase_rst_b <= (state_next == RUN) | (state_next == STOP) | (state_next == CLOSED)
+                   | (state_next == ABORT);
       run_req     <= state_next == RUN;
-      gate_keep   <= state_next inside {RUN, STOP};
-      ready_keep  <= state_next inside {RUN, STOP, CLOSED};
+      gate_keep   <= (state_next == RUN) | (state_next == STOP);
+      ready_keep  <= (state_next == RUN) | (state_next == STOP) | (state_next == CLOSED);
     end
 
 endmodule
