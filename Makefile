@@ -8,6 +8,7 @@ SIGNOFF ?= signoff
 
 include mk/seq.mk
 include mk/model.mk
+include mk/flow.mk
 
 # BUILD
 all: seq $(SEQ_DIR)/seq_power.txt layout model
@@ -78,7 +79,7 @@ pending:
 	@echo "signoff/pending (open rows):"
 	@cat signoff/pending
 
-clean: seq-clean
+clean: seq-clean flow-clean
 	rm -rf build
 
 # DESIGN-REVIEW RUNS
