@@ -3,7 +3,7 @@ BENCH   ?= osc
 CORNER  ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all sim sim-report test meas-test ladder-check bench signoff pending clean
+.PHONY: all sim sim-report datasheet-figures test meas-test ladder-check bench signoff pending clean
 .DEFAULT_GOAL := all
 
 include mk/seq.mk
@@ -36,6 +36,16 @@ SIGNOFF_RUNS := build/signoff/moonrise/spec
 sim-report:
 	@echo "make sim-report: the main job's figures from the sign-off run's osc and power runs at typical"
 	@tclsh tools/sim_report.tcl $(SIGNOFF_RUNS)/osc/tt $(SIGNOFF_RUNS)/power/tt build/signoff_osc_tt.png
+
+# DATASHEET FIGURES
+# The curves and waveforms of doc/datasheet.md from a whole sign-off run folder. RUN_NAME goes
+# into every title, so it must name the commit and the command of that run; the default holds
+# only for a run that make test left in this checkout at its present commit.
+RUN      ?= build/signoff/moonrise
+RUN_NAME ?= make test at commit $(shell git rev-parse --short HEAD)
+
+datasheet-figures:
+	tclsh tools/datasheet_figures.tcl $(RUN) doc/figures "$(RUN_NAME)"
 
 # ONE BENCH AT ONE CORNER
 bench: all
