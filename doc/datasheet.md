@@ -160,7 +160,7 @@ At slow and fast the same method gives 17.6 and 76.7 ppm/C and 2.06 and 0.757 %/
 
 ## Curves
 
-The figures below are drawn by `make datasheet-figures RUN=<run folder> RUN_NAME="commit 3c39621, bash .ci/run on a clean clone"` (tools/datasheet_figures.tcl) from that run's folder build/signoff/moonrise, and each title names the run. The PNGs in doc/figures are generated files, committed with their generator.
+The figures below are drawn by `make datasheet-figures RUN=<run folder> RUN_NAME="commit 3c39621, bash .ci/run on a clean clone"` (tools/datasheet_figures.tcl) from that run's folder build/signoff/moonrise. Each title names the run, except that of osc_tt.png, which tools/plot_osc.tcl draws without a title and whose caption names the run. The PNGs in doc/figures, all but the layout, are generated files, committed with their generator.
 
 ![CLK frequency against VDD](figures/supply_f.png)
 
@@ -192,7 +192,7 @@ Recovery at tt (recover bench). VDD dips to 0.8 V for 1 us from 3.3 us, under th
 
 ![CLK and the two capacitor ramps at typical](figures/osc_tt.png)
 
-CLK and the two capacitors at tt and TRIM 32 (osc bench, two periods from 1 us before the end of the run). Each capacitor charges at 2Ic to VL, where its comparator fires and the current halves, and then at Ic to VH, where the second firing ends the half period.
+CLK and the two capacitors at tt and TRIM 32 (osc bench of the run of commit 3c39621, `bash .ci/run` on a clean clone, two periods from 1 us before the end of the run). Each capacitor charges at 2Ic to VL, where its comparator fires and the current halves, and then at Ic to VH, where the second firing ends the half period.
 
 ## Layout
 
