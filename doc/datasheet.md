@@ -178,7 +178,7 @@ The model's frequency at every code at 27 C and each corner's supply, and the tr
 
 A higher code is slower. The 63 res_high_po segments of the ladder give steps from 0.9121 to 0.9306 % at the three corners (trim_step, model). The model, fed by each corner's own block decks, picks the code, and the transistors at that code land 0.15, 0.12 and 0.44 % from 4.00 MHz at tt, slow and fast (trim_reach). With nominal parts the model puts code 0 at slow 2.3 % above 4.00 MHz (4.0913 MHz) and code 63 at fast 5.3 % under it (3.7873 MHz).
 
-A mismatch sample moves f by about 2.4 % either way, which is more than 63 steps under 0.95 % can span with 2 % to spare at both ends (the note "Trim range too narrow for the corners, and fine steps that did not track"). In this run three of the five samples at slow trimmed to code 0, the end of the range, and the lowest of them ran at 3.96898 MHz, 0.78 % under 4.00 MHz. Every sample still met trim_reach_mc.
+The mismatch samples move f by -2.4 to +2.1 %, about the same at both corners, which is more than 63 steps under 0.95 % can span with 2 % to spare at both ends (the note "Trim range too narrow for the corners, and fine steps that did not track"). In this run three of the five samples at slow trimmed to code 0, the end of the range, and the lowest of them ran at 3.96898 MHz, 0.78 % under 4.00 MHz. Every sample still met trim_reach_mc.
 
 ## Waveforms
 
