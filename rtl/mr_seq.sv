@@ -31,9 +31,13 @@ module mr_seq (
   logic gate_rst_b;
   logic ready_rst_b;
 
+  // READY is cleared only while raw_clk is low, so that it never falls inside a CLK pulse,
+  // except after a time-out, where raw_clk may stand still high.
+  logic stalled;
+
   assign count_rst_b = por_b & phase_rst_b;
   assign gate_rst_b  = por_b & gate_keep;
-  assign ready_rst_b = por_b & ready_keep;
+  assign ready_rst_b = por_b & (ready_keep | (raw_clk & !stalled));
 
   // COMPARATOR PULSE COUNTERS
   logic [2:0] count1;
@@ -168,7 +172,9 @@ module mr_seq (
                else if (dwell_done && bias_sync[1]) state_next = RUN;
       RUN:     if (!en_sync[1]) state_next = STOP;
                else if (trouble) state_next = ABORT;
-      STOP:    if (trouble || (dwell_done && !gate_sync[1])) state_next = CLOSED;
+      STOP:    if (trouble) state_next = CLOSED;
+               else if (en_sync[1]) state_next = ABORT;
+               else if (dwell_done && !gate_sync[1]) state_next = CLOSED;
       CLOSED:  state_next = ABORT;
       ABORT:   state_next = BIAS;
       default: state_next = OFF;
@@ -186,6 +192,7 @@ module mr_seq (
       run_req     <= 1'b0;
       gate_keep   <= 1'b0;
       ready_keep  <= 1'b0;
+      stalled     <= 1'b0;
     end else begin
       state       <= state_next;
       dwell       <= (state_next != state) ? 2'd0 : dwell + {1'b0, !dwell_done};
@@ -195,6 +202,7 @@ module mr_seq (
       run_req     <= state_next == RUN;
       gate_keep   <= (state_next == RUN) | (state_next == STOP);
       ready_keep  <= (state_next == RUN) | (state_next == STOP) | (state_next == CLOSED);
+      stalled     <= (state_next == ABORT) & timeout;
     end
 
 endmodule
