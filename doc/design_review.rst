@@ -100,13 +100,16 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks wake and recover
      - raw_clk divided by 4, synchronised into CLKREF, 8 cycles without a change.
      - ``make review-lock``: CLKREF at raw_clk's own frequency, in the full transient.
-     - ``make review-lock`` at tt (transmission-gate tree) with CLKREF at 254.5 ns, the clock's own period: 197 periods (50 us) after READY with 395 clean halves, no bad half, no runt and READY never dropped. One CLKREF phase was run (its first edge 37 ns after time zero); other phases were not swept.
+     - ``make review-lock`` at tt (transmission-gate tree) with CLKREF at 254.5 ns, the clock's own period: 197 periods (50 us) after READY with 395 clean halves, no bad half, no runt and READY never dropped. One CLKREF phase was run (its first edge 37 ns after time zero); other phases were not swept. The seq bench (Icarus, RTL and the oscillator model, commit e81a33b) runs raw_clk at exactly CLKREF's 250 ns for 50 us at five phases, one with its edges on CLKREF's: no reset in any.
    * - 12
      - A count checked at the edge that its own second pulse makes reads 1 in silicon.
      - blocks wake in silicon
      - Each side's count is checked at the edge that ends the other side's half.
-     - Sequencer bench with the second pulse's advance on the edge swept, gate-level wake (both not built).
-     - Built in rtl/mr_seq.sv; its benches wait for the logic work.
+     - Sequencer bench with the second pulse's advance on the edge swept, gate-level wake.
+     - Built in rtl/mr_seq.sv. The seq bench (commit e81a33b) sweeps the second pulse's lead on
+       the raw_clk edge from -1 to +1 ns in 0.25 ns steps: wake at the first release and no
+       reset at every step. The RTL has no delays, so this checks which edge reads each count,
+       not the gate-level race; a gate-level wake is not run.
    * - 13
      - The sequencer's leakage share covered only about 16 flops.
      - margin
@@ -119,6 +122,10 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - gate_en at raw_clk's falling edge, then READY, phase_rst_b and bias_en.
      - wake ends with EN falling and counts runts.
      - wake at tt, slow and fast ends with EN falling at 6 us; no runt in any (wake_runts 0).
+       The seq bench (commit e81a33b) drops EN at eight points of a period: gate_en falls at a
+       raw_clk fall, then READY, phase_rst_b and bias_en, with no CLK fall after READY. EN rising
+       again 0.25 and 0.5 us after it fell gives READY 3.51 and 3.26 us later, past the 3 us
+       wake-up (listed miss on seq_bench).
    * - 15
      - CI time: the supply and temperature benches could not fit their targets.
      - margin
@@ -135,10 +142,13 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - In the dip the sequencer's cells can return in any state, and nothing resets them; the
        d_cosim model keeps its state, so the recover bench cannot show it.
      - blocks recover in silicon
-     - por_b input that clears every flop (built); the supply-detect circuit that drives it,
-       and random states loaded during the dip (not built).
+     - por_b input that clears every flop (built); the supply-detect circuit that drives it
+       (built, mr_por), and random states loaded during the dip.
      - recover and seq benches with random states.
-     - Not built yet (listed as supply-detect).
+     - The seq bench (commit e81a33b) loads random flop states as por_b falls, with 8 fixed
+       seeds: every flop is cleared and the wake that follows is clean. The state register is
+       loaded with its six named codes only (Icarus has no cast into an enum). The recover
+       bench still runs d_cosim, which keeps its state at any VDD (seq-dip-states).
    * - R2
      - The binding rows can all pass on the schematic core, although they bind on the
        extracted one.
@@ -297,6 +307,13 @@ its open weakness are in doc/notes/por-supply-detect.md.
      - por_dip at tt, slow and fast
      - por_b held 0.62, 1.35 and 0.37 us, first correct edge 2.83, 3.77 and 2.41 us, no runt,
        no edge before READY (commit 158ee61).
+   * - CLK while VDD comes back from the 1 us dip to 0 V (CI)
+     - por_dip at tt, slow and fast (``signoff sim signoff/moonrise.toml por_dip --corner C``,
+       commit a8d3439)
+     - The rehearsal of commit e5c3e7b gave a 10 ns CLK pulse at tt before READY (early_edges
+       1), from raw_clk and the clock gate coming up high (the note "CLK glitch while VDD comes
+       back from a dip"). With por_b gating the clock buffer's input: early_edges 0 at every
+       corner, por_b held 0.62, 1.35 and 0.37 us, first correct edge 2.84, 3.80 and 2.41 us.
    * - The recover bench's dip to 0.8 V
      - ``signoff sim signoff/moonrise.toml por_dip --at low=0.8 --at edge=0.05u``; recover
      - por_b does not fire at any corner, although the falling threshold lies above 0.8 V,
@@ -827,3 +844,54 @@ clone of commit d8cfc31 with an empty HOME.
        d8cfc31, with the settled-ladder waits, and to 358.5 in the rehearsal of e5c3e7b with the
        ladder precharge (the wait after READY shorter at slow, not at tt).
      - Not met (ci-time).
+
+The sequencer's bench
+---------------------
+
+The seq bench runs rtl/mr_seq.sv in Icarus around the oscillator model, with the nominal
+parameters that the bench states (code 32, halves of about 135 ns, CLKREF at 250 ns), and a
+reset test as a second top. It takes about 1.4 s. The flow bench takes mr_seq through Yosys and
+the kit's stock OpenROAD flow for sky130hd and times the routed block at the slow and fast
+Liberty. Figures from ``signoff sim signoff/moonrise.toml seq`` and ``... flow``, commit
+325533f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - Fix and run
+     - Status
+   * - S1
+     - The logic needs a self-checking bench around the model, with cases that move the model
+       where they test something: wake, EN falling and returning, missing and extra pulses,
+       a stopped oscillator, bias_ok falling, por_b in a dip, random states, raw_clk at
+       CLKREF's rate and the second pulse's lead.
+     - 82 cases, 846 checks. A case that never reaches its check counts as a failure, and every
+       case checks that CLK never rises while READY is low. The first run (commit e81a33b)
+       failed 5 checks: EN rising again within 0.5 us of its fall woke 3.26 to 3.51 us later,
+       and bias_ok falling while raw_clk was high dropped READY inside a CLK pulse. The RTL was
+       mended (the note "Sequencer bench: two misses and their mends").
+     - 0 failures (seq_bench and seq_checks met).
+   * - S2
+     - Every flop and input of mr_seq starts unknown, and por_b must clear them.
+     - Reset test: 10 samples, outputs checked for X or Z during por_b low, at the release, after
+       each of the first four CLKREF edges and up to 5 us after READY.
+     - unknown_outputs 0 (seq_reset met).
+   * - S3
+     - A logic slip must be caught by the seq bench.
+     - The patch watchdog_idle_short compares the watchdog's idle count with 6, so it resets one
+       CLKREF cycle early. On a patched copy 4 checks fail (the stopped oscillator's READY falls
+       2.40 to 2.44 us after the last divided-clock toggle, against 2.5 to 2.75 us).
+     - Caught; a [[fault]] of the sign-off run.
+   * - S4
+     - The sequencer must route without violations and meet setup and hold at the slow and
+       fast Liberty with a 5 % derate, with every clock named (clkref, raw_clk, cmp1, cmp2) and
+       the synchronisers' crossings asynchronous.
+     - flow/config.mk with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95) and a hold margin
+       of 0.1 ns; raw_clk at 138 ns, which covers code 63 at fast; each comparator's phase-one
+       firing as a clock of its own, added after the clock tree, since OpenSTA times only the
+       first edge pair of a four-edge waveform. About 3 CPU-minutes.
+     - 0 route violations; setup 54.86 and 56.39 ns, hold 0.692 and 0.221 ns at slow and fast.
+       The routed netlist holds 44 flops (37 dfrtp_1, 7 dfrtn_1), 25 of them on CLKREF.

@@ -86,7 +86,7 @@ The core configuration also passed DRC, LVS and extraction of mr_core (area 0.16
 | trim_change_runts | runts after READY through the trim step's TRIM change | 0 | 0 | 0 | 0 | count | extracted core | met |
 | trim_change_resets | READY falls after its first rise, through that change | 0 | 0 | 0 | 0 | count | extracted core | met |
 
-The rows trim_change_runts and trim_change_resets run on the nominal part alone, which keeps the model's code, so in this run they saw no TRIM change. The 15 mismatch samples of trim_reach_mc did change code, 13 of them (by up to 9 codes, tt sample 2 from 17 to 26), and every one printed change_runts 0 and change_ready_falls 0 in its own run folder.
+In this run the rows trim_change_runts and trim_change_resets judged the nominal part alone, which keeps the model's code, so they saw no TRIM change; since then they judge the five mismatch samples. The 15 mismatch samples of trim_reach_mc did change code, 13 of them (by up to 9 codes, tt sample 2 from 17 to 26), and every one printed change_runts 0 and change_ready_falls 0 in its own run folder.
 
 ### Wake-up, recovery and supply-detect reset
 
@@ -121,22 +121,35 @@ The sequencer's share of the active current (7.369 uA) is OpenSTA's estimate fro
 
 ### Logic
 
-| row | quantity | limit | unit | in the run of 3c39621 | on main at commit e81a33b |
+| row | quantity | limit | unit | figure | from |
 |---|---|---|---|---|---|
-| seq_bench | failed checks of the sequencer's bench around the model | 0 | count | not measured (no seq bench) | missed: 5 failed checks |
-| seq_checks | checks that the bench made | at least 50 | count | not measured | 850 |
-| seq_reset | outputs that are X or Z after reset in the Icarus reset test | 0 | count | not measured | 0 |
-| flow_drc | detailed-route violations in the kit's OpenROAD flow | 0 | count | not measured | not built yet |
-| flow_setup_slow | worst setup slack at the slow Liberty, 5 % derate | at least 0 | ns | not measured | not built yet |
-| flow_hold_slow | worst hold slack at the slow Liberty, 5 % derate | at least 0 | ns | not measured | not built yet |
-| flow_setup_fast | worst setup slack at the fast Liberty, 5 % derate | at least 0 | ns | not measured | not built yet |
-| flow_hold_fast | worst hold slack at the fast Liberty, 5 % derate | at least 0 | ns | not measured | not built yet |
+| seq_bench | failed checks of the sequencer's bench around the model | 0 | count | 0 | RTL and model in Icarus |
+| seq_checks | checks that the bench made | at least 50 | count | 850 | RTL and model in Icarus |
+| seq_reset | outputs that are X or Z after reset in the Icarus reset test | 0 | count | 0 | RTL in Icarus |
+| flow_drc | detailed-route violations in the kit's OpenROAD flow | 0 | count | 0 | routed sequencer |
+| flow_setup_slow | worst setup slack at the slow Liberty, 5 % derate | at least 0 | ns | 54.864 | routed sequencer, OpenSTA |
+| flow_hold_slow | worst hold slack at the slow Liberty, 5 % derate | at least 0 | ns | 0.6917 | routed sequencer, OpenSTA |
+| flow_setup_fast | worst setup slack at the fast Liberty, 5 % derate | at least 0 | ns | 56.391 | routed sequencer, OpenSTA |
+| flow_hold_fast | worst hold slack at the fast Liberty, 5 % derate | at least 0 | ns | 0.2209 | routed sequencer, OpenSTA |
 
-The seq bench makes 846 checks over 82 cases and the reset test 4 more. The five failed checks fall in two cases, an EN return early in a shutdown (READY 3.26 and 3.51 us after EN's second rise) and READY falling while raw_clk is high at a bias_ok reset. They are kept as listed misses (the note "Sequencer bench misses").
+These rows were not in the run of commit 3c39621. The figures are from `signoff sim
+signoff/moonrise.toml seq` and `... flow` on commit 325533f. The seq bench makes 846 checks
+over 82 cases and the reset test 4 more. Its first run found two faults of the sequencer, an EN
+return early in a shutdown that woke 3.26 to 3.51 us after EN's second rise, and READY falling
+inside a CLK pulse at a bias_ok reset; both are mended in the RTL (the note "Sequencer bench:
+two misses and their mends").
 
 ### Changes since the run
 
-Since commit 3c39621 an and2 in mr_phase holds the clock buffer's input low with por_b, because CLK glitched high for about 10 ns at tt while VDD came back from the dip to 0 V (the por_dip_early miss above, and the note "CLK glitch while VDD comes back from a dip"). `signoff sim` of por_dip and timeout at tt on that change gave por_dip_early 0, por_dip_edge 2.8407 us, por_dip_hold 0.6174 us, timeout_edge 1.3644 us and no runts. The other corners and benches have not been rerun on the changed mr_phase, so every other figure here is from the circuit of commit 3c39621.
+- mr_phase: an and2 holds the clock buffer's input low with por_b, because CLK glitched high for
+  about 10 ns at tt while VDD came back from the dip to 0 V (the por_dip_early miss above, and
+  the note "CLK glitch while VDD comes back from a dip"). `signoff sim` of por_dip, por_ramp,
+  recover, wake, timeout, power and osc at tt, slow and fast on commit a8d3439 gave por_dip_early
+  0 at every corner and every runt count 0. The times of wake, recover, por_ramp and por_dip
+  moved by at most 0.0002 us from the run above, duty by at most 0.012 points, and
+  first_period read 0.0608, 0.0965 and 0.1315 % at tt, slow and fast.
+- mr_seq: a return of EN seen during the shutdown goes to the reset state at once, and READY's
+  clear waits for the raw clock to be low except after a time-out (commit 325533f).
 
 ## Figure of merit
 

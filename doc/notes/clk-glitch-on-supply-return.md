@@ -14,6 +14,23 @@ gave 0 there.
 
 Fix: an and2 between the gate's output and the clock buffer, its other input por_b, which is
 low until VDD is back. phase_rst_b would not do: a watchdog reset comes while CLK may be high,
-and the gate must hold that pulse whole (the timeout bench). `signoff sim signoff/moonrise.toml
-por_dip timeout --corner tt` on this change: por_dip_early 0, edge 2.8407 us, hold 0.6174 us;
-timeout_runts 0, timeout_late 0, edge 1.3644 us. The other corners and benches were not rerun.
+and the gate must hold that pulse whole (the timeout bench).
+
+`signoff sim signoff/moonrise.toml por_dip por_ramp recover wake timeout power osc --corner C`
+on commit a8d3439, with the extracted core:
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| por_dip early edges | 0 | 0 | 0 |
+| por_dip hold (us) | 0.6174 | 1.3479 | 0.3654 |
+| por_dip first correct edge (us) | 2.8407 | 3.801 | 2.4078 |
+| por_ramp hold (us) | 0.8419 | 2.2429 | 0.2602 |
+| wake (us) | 2.1822 | 2.3588 | 2.0335 |
+| recover (us) | 2.7917 | 3.2191 | 2.3924 |
+| duty (%) | 50.081 | 50.025 | 50.143 |
+| first_period (%) | 0.0608 | 0.0965 | 0.1315 |
+
+Every runt count is 0, the timeout rows are met at tt and fast (edge 1.3644 and 1.1807 us), and
+idd_active at tt is 69.485 uA, idd_pd at fast 1.4469 uA. At slow, which is not a corner of the
+timeout rows, the timeout post found fewer than four CLK periods between 2.69 and 8 us and gave
+no figure.
