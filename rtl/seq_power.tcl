@@ -71,7 +71,7 @@ array set flop_activity {
   state[0]  {0 0}      state[1]  {0 1}      state[2]  {0 0}
   dwell[0]  {0 1}      dwell[1]  {0 1}
   bias_en   {0 1}      phase_rst_b {0 1}    run_req   {0 1}
-  gate_keep {0 1}      ready_keep  {0 1}
+  gate_keep {0 1}      ready_keep  {0 1}    stalled {0 0}
 }
 foreach pin [get_pins */Q] {
   set net [get_full_name [get_nets -of_objects $pin]]
