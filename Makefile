@@ -15,7 +15,7 @@ all: seq $(SEQ_DIR)/seq_power.txt layout model
 
 $(SEQ_DIR)/seq_power.txt: $(SEQ_DIR)/mr_seq_synth.v rtl/seq_power.tcl
 	PDK_ROOT=$(SEQ_PDK_ROOT) sta -no_init -no_splash -exit rtl/seq_power.tcl > $@.tmp
-	grep -q '^seq_leak_ua = ' $@.tmp && grep -q '^seq_active_ua = ' $@.tmp
+	grep -q '^seq_leak_ua = ' $@.tmp && grep -q '^seq_active_ua = ' $@.tmp && grep -q '^seq_pd_clock_ua = ' $@.tmp
 	mv $@.tmp $@
 
 # MAIN JOB

@@ -2,7 +2,7 @@
 # Post step of the power bench: adds the sequencer's share from its Liberty figures.
 set log [file join $::env(SIGNOFF_DIR) run.log]
 set seq [file join [file dirname [info script]] .. build seq seq_power.txt]
-foreach {path names} [list $log {idd_active_analog_ua idd_pd_analog_ua} $seq {seq_active_ua seq_leak_ua}] {
+foreach {path names} [list $log {idd_active_analog_ua idd_pd_analog_ua} $seq {seq_active_ua seq_leak_ua seq_pd_clock_ua}] {
     if {![file readable $path]} {
         puts stderr "error: $path is missing (run make seq-power first)"
         exit 1
@@ -21,3 +21,4 @@ puts [format "idd_active_ua = %.3f" [expr {$figure(idd_active_analog_ua) + $figu
 puts [format "idd_pd_ua = %.4f" [expr {$figure(idd_pd_analog_ua) + $figure(seq_leak_ua)}]]
 puts [format "seq_active_ua = %.3f" $figure(seq_active_ua)]
 puts [format "seq_leak_ua = %.4f" $figure(seq_leak_ua)]
+puts [format "seq_pd_clock_ua = %.4f" $figure(seq_pd_clock_ua)]

@@ -4,7 +4,7 @@ module seq_reset_tb;
 
   localparam real CLKREF_NS = 250.0;
   localparam real TINY      = 0.001;
-  localparam int  FLOPS     = 26;
+  localparam int  FLOPS     = 27;
   localparam int  SAMPLES   = 10;
 
   // PINS
@@ -60,7 +60,8 @@ module seq_reset_tb;
          + $isunknown(dut.gate_sync) + $isunknown(dut.divider_sync)
          + $isunknown(dut.divider_last) + $isunknown(dut.idle) + $isunknown(dut.state)
          + $isunknown(dut.dwell) + $isunknown(dut.bias_en) + $isunknown(dut.phase_rst_b)
-         + $isunknown(dut.run_req) + $isunknown(dut.gate_keep) + $isunknown(dut.ready_keep);
+         + $isunknown(dut.run_req) + $isunknown(dut.gate_keep) + $isunknown(dut.ready_keep)
+         + $isunknown(dut.stalled);
   endfunction
 
   // Counts the output bits that are X or Z.

@@ -85,6 +85,10 @@ module seq_tb;
   always @(posedge bias_en) bias_rose = $realtime;
   always @(negedge bias_en) bias_fell = $realtime;
   always @(posedge raw_clk) begin raw_rose = $realtime; raw_rises++; end
+
+  // The sequencer's own gated CLKREF, which must stand still in power-down.
+  int  gated_rises;
+  always @(posedge dut.clkref_gated) gated_rises++;
   always @(negedge raw_clk) begin raw_fell = $realtime; raw_falls++; end
   always @(posedge cmp1) cmp1_rises++;
   always @(posedge cmp2) cmp2_rises++;
@@ -351,6 +355,14 @@ module seq_tb;
     #500;
     check(raw_clk === 1'b0 && raw_rose < phase_fell && raw_fell <= phase_fell,
           "raw_clk stays low from the phase reset on");
+    begin
+      int rises_before;
+      rises_before = gated_rises;
+      #2000;
+      check(gated_rises == rises_before,
+            $sformatf("the sequencer's gated CLKREF stands still in power-down (%0d rises in 2 us)",
+                      gated_rises - rises_before));
+    end
     end_case();
   endtask
 
@@ -670,6 +682,8 @@ module seq_tb;
     dut.run_req = draw(1);
     dut.gate_keep = draw(1);
     dut.ready_keep = draw(1);
+    dut.stalled = draw(1);
+    dut.clock_on = draw(1);
   endtask
 
   function automatic int flops_set();
@@ -680,7 +694,7 @@ module seq_tb;
          + (dut.gate_sync !== 0) + (dut.divider_sync !== 0) + (dut.divider_last !== 0)
          + (dut.idle !== 0) + (dut.state !== 0) + (dut.dwell !== 0) + (dut.bias_en !== 0)
          + (dut.phase_rst_b !== 0) + (dut.run_req !== 0) + (dut.gate_keep !== 0)
-         + (dut.ready_keep !== 0);
+         + (dut.ready_keep !== 0) + (dut.stalled !== 0);
   endfunction
 
   task automatic case_random(input int unsigned start);
@@ -704,7 +718,7 @@ module seq_tb;
     left = flops_set();
     #1000;
     check(loaded > 0 && left == 0 && outputs_clear(),
-          $sformatf("por_b clears every flop of the sequencer (%0d of 26 loaded non-zero, %0d left)", loaded, left));
+          $sformatf("por_b clears every flop of the sequencer (%0d of 27 loaded non-zero, %0d left)", loaded, left));
     por_b = 1'b1;
     t_up = $realtime;
     watch_runts = 1'b1;

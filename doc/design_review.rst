@@ -226,9 +226,13 @@ Findings of this project
        at fast from the Liberty. The idd_pd row counts leakage only, as the specification
        defines it, so it does not see this current.
      - margin for the user
-     - Gate CLKREF off everything but the EN synchroniser in power-down (not built).
-     - OpenSTA power of the sequencer in power-down.
-     - Open, listed as seq-clock-gate.
+     - Gate CLKREF off everything but the EN synchroniser in power-down: a latch and an AND in
+       rtl/mr_seq.sv, open while the state machine is out of OFF or the synchronised EN is high.
+     - OpenSTA power of the sequencer in power-down (rtl/seq_power.tcl, row idd_pd_clock at
+       fast, at most 0.3 uA).
+     - 2.414 uA at ff before the gate, 0.271 uA with it (``make all`` on commit 325533f and on
+       the gate's commit). The seq bench checks that the gated clock stands still for 2 us in
+       power-down after each of its eight EN falls.
    * - P5
      - The trim step by the ladder's designed ratios misses at slow: f(32) = 3.056 MHz at 27 C
        picked code 2, which ran at 4.090 MHz (temp bench, slow, 27 C), 2.4 % above the
@@ -894,4 +898,13 @@ Liberty. Figures from ``signoff sim signoff/moonrise.toml seq`` and ``... flow``
        firing as a clock of its own, added after the clock tree, since OpenSTA times only the
        first edge pair of a four-edge waveform. About 3 CPU-minutes.
      - 0 route violations; setup 54.86 and 56.39 ns, hold 0.692 and 0.221 ns at slow and fast.
-       The routed netlist holds 44 flops (37 dfrtp_1, 7 dfrtn_1), 25 of them on CLKREF.
+       The routed netlist holds 44 flops (37 dfrtp_1, 7 dfrtn_1), 25 of them on CLKREF. With the
+       CLKREF gate (S5): 0 route violations, setup 54.86 and 56.39 ns, hold 0.668 and 0.211 ns,
+       and OpenSTA's clock-gating check on the gate's AND is met.
+   * - S5
+     - In power-down CLKREF clocked 25 sequencer flops (finding P4).
+     - The CLKREF gate: every CLKREF flop but the two of the EN synchroniser runs on the gated
+       clock, whose enable (state not OFF, or EN seen high) is latched while CLKREF is low.
+       Leaving OFF takes the same CLKREF edge as before, since the enable comes from the EN
+       synchroniser one edge ahead.
+     - idd_pd_clock 0.271 uA at ff (at most 0.3); seq bench 858 checks, 0 failures.

@@ -116,24 +116,42 @@ module mr_seq (
     if (!count_rst_b) divider <= '0;
     else              divider <= divider + 2'd1;
 
-  // SYNCHRONISERS
+  // EN SYNCHRONISER
+  // The only flops that CLKREF clocks in power-down.
   logic [1:0] en_sync;
+
+  always_ff @(posedge clkref or negedge por_b)
+    if (!por_b) en_sync <= '0;
+    else        en_sync <= {en_sync[0], en};
+
+  // CLKREF GATE
+  // Every other CLKREF flop holds its state in power-down, so their clock stops while the state
+  // machine rests in OFF with EN low. The enable is latched while CLKREF is low, as in a
+  // clock-gating cell, so the gated clock never carries a short pulse.
+  logic clock_run;
+  logic clock_on;
+  logic clkref_gated;
+
+  always_latch
+    if (!clkref) clock_on = clock_run;
+
+  assign clkref_gated = clkref & clock_on;
+
+  // SYNCHRONISERS
   logic [1:0] bias_sync;
   logic [1:0] fault_sync;
   logic [1:0] gate_sync;
   logic [1:0] divider_sync;
   logic       divider_last;
 
-  always_ff @(posedge clkref or negedge por_b)
+  always_ff @(posedge clkref_gated or negedge por_b)
     if (!por_b) begin
-      en_sync      <= '0;
       bias_sync    <= '0;
       fault_sync   <= '0;
       gate_sync    <= '0;
       divider_sync <= '0;
       divider_last <= 1'b0;
     end else begin
-      en_sync      <= {en_sync[0], en};
       bias_sync    <= {bias_sync[0], bias_ok};
       fault_sync   <= {fault_sync[0], fault1 | fault2};
       gate_sync    <= {gate_sync[0], gate_en};
@@ -149,7 +167,7 @@ module mr_seq (
   assign toggled = divider_sync[1] ^ divider_last;
   assign timeout = (idle == 3'd7) & !toggled;
 
-  always_ff @(posedge clkref or negedge por_b)
+  always_ff @(posedge clkref_gated or negedge por_b)
     if (!por_b)                       idle <= '0;
     else if (!phase_rst_b || toggled) idle <= '0;
     else if (idle != 3'd7)            idle <= idle + 3'd1;
@@ -161,6 +179,7 @@ module mr_seq (
   logic       dwell_done;
   logic       trouble;
 
+  assign clock_run  = (state != OFF) | en_sync[1];
   assign dwell_done = dwell == 2'd3;
   assign trouble    = timeout | fault_sync[1] | !bias_sync[1];
 
@@ -183,7 +202,7 @@ module mr_seq (
 
   // Outputs are decoded from the next state into flops of their own, because
   // gate_keep and ready_keep drive asynchronous clears and must not glitch.
-  always_ff @(posedge clkref or negedge por_b)
+  always_ff @(posedge clkref_gated or negedge por_b)
     if (!por_b) begin
       state       <= OFF;
       dwell       <= '0;

@@ -38,8 +38,19 @@ if {[catch {
 }
 
 # CLOCKS
-# Each comparator gives two pulses per raw_clk period, 8 MHz on average.
 create_clock -name clkref  -period 250 [get_ports clkref]
+
+# CLOCKING IN POWER-DOWN
+# EN low with the state machine resting in OFF: CLKREF runs, the raw clock and the comparators
+# stand still, every flop holds its reset state and the CLKREF gate is shut. The figure is the
+# switching and internal power at the ff corner, without leakage. Only CLKREF is a clock yet.
+set_power_activity -input_ports {en bias_ok por_b raw_clk cmp1 cmp2} -activity 0 -duty 0
+foreach pin [get_pins */Q] {
+  set_power_activity -pins $pin -activity 0 -duty 0
+}
+set pd_w [expr {[total_power ff total] - [total_power ff leakage]}]
+
+# Each comparator gives two pulses per raw_clk period, 8 MHz on average.
 create_clock -name raw_clk -period 250 [get_ports raw_clk]
 create_clock -name cmp1    -period 125 [get_ports cmp1]
 create_clock -name cmp2    -period 125 [get_ports cmp2]
@@ -72,6 +83,7 @@ array set flop_activity {
   dwell[0]  {0 1}      dwell[1]  {0 1}
   bias_en   {0 1}      phase_rst_b {0 1}    run_req   {0 1}
   gate_keep {0 1}      ready_keep  {0 1}    stalled {0 0}
+  clock_on  {0 1}
 }
 foreach pin [get_pins */Q] {
   set net [get_full_name [get_nets -of_objects $pin]]
@@ -91,4 +103,5 @@ set leak_w [total_power ff leakage]
 
 puts [format "seq_leak_ua = %.4f" [expr {$leak_w / 1.95 * 1e6}]]
 puts [format "seq_active_ua = %.3f" [expr {$active_w / 1.8 * 1e6}]]
+puts [format "seq_pd_clock_ua = %.4f" [expr {$pd_w / 1.95 * 1e6}]]
 exit 0

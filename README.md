@@ -61,6 +61,7 @@ window opens once the ladder has settled.
 | recover (us) | 6.0 | 2.783 | 3.186 | 2.392 | extracted core | met |
 | idd_active (uA) | 90 at tt | 69.45 | | | extracted core | met |
 | idd_pd (uA) | 2.0 at fast | | | 1.445 | extracted core | met |
+| idd_pd_clock (uA), own row: the sequencer's CLKREF switching in power-down | 0.3 at fast | | | 0.2713 | sequencer from Liberty (OpenSTA) | met (`signoff sim`, the CLKREF gate's commit) |
 | duty (%), stretch | 47 to 53 | 50.07 | 50.01 | 50.14 | extracted core | met |
 | por_ramp hold (us) | 0.1 to 2.5 | 0.842 | 2.243 | 0.260 | extracted core | met |
 | por_dip hold (us) | see signoff/moonrise.toml | 0.617 | 1.348 | 0.365 | extracted core | met |

@@ -117,6 +117,8 @@ In this run the rows trim_change_runts and trim_change_resets judged the nominal
 | bias_start | bias enable to the reference current within 5 % of its final value | at most 1.0 | 0.1453 | 0.5957 | 0.4509 | us | bias schematic | met |
 | bias_loop | DC gain around the beta multiplier's positive-feedback loop | at most 0.8 | 0.4603 | 0.4601 | 0.4614 | | bias schematic | met |
 
+Since that run the sequencer gates CLKREF off every flop but the EN synchroniser's two in power-down. The own row idd_pd_clock holds the sequencer's switching and internal current in power-down with CLKREF at 4 MHz, from OpenSTA on the ff 100 C 1.95 V Liberty, to 0.3 uA: 0.2713 uA with the gate against 2.414 uA without it (`make all`). The gate's latch and AND raise the sequencer's leakage to 0.9241 uA and its active share to 8.014 uA, and `signoff sim` of the power bench on that commit gave idd_pd 1.5142 uA at fast and idd_active 70.13 uA at tt.
+
 The sequencer's share of the active current (7.369 uA) is OpenSTA's estimate from the tt Liberty with CLKREF and the raw clock at 4 MHz, and its leakage (0.8568 uA) is from the ff 100 C 1.95 V Liberty. `make all` writes both to build/seq/seq_power.txt, and the power bench adds them.
 
 ### Logic
@@ -150,6 +152,9 @@ two misses and their mends").
   first_period read 0.0608, 0.0965 and 0.1315 % at tt, slow and fast.
 - mr_seq: a return of EN seen during the shutdown goes to the reset state at once, and READY's
   clear waits for the raw clock to be low except after a time-out (commit 325533f).
+- mr_seq: a clock gate stops CLKREF to every flop but the EN synchroniser's while the macro
+  rests in power-down (row idd_pd_clock above). wake, recover, por_dip and timeout at tt, wake
+  at slow and fast, and power at tt and fast gave the same times as before the gate.
 
 ## Figure of merit
 
