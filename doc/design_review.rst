@@ -230,8 +230,7 @@ Findings of this project
        rtl/mr_seq.sv, open while the state machine is out of OFF or the synchronised EN is high.
      - OpenSTA power of the sequencer in power-down (rtl/seq_power.tcl, row idd_pd_clock at
        fast, at most 0.3 uA).
-     - 2.414 uA at ff before the gate, 0.271 uA with it (``make all`` on commit 325533f and on
-       the gate's commit). The seq bench checks that the gated clock stands still for 2 us in
+     - 2.414 uA at ff before the gate, 0.271 uA with it (``make all`` on commits 325533f and 4a932bc). The seq bench checks that the gated clock stands still for 2 us in
        power-down after each of its eight EN falls.
    * - P5
      - The trim step by the ladder's designed ratios misses at slow: f(32) = 3.056 MHz at 27 C
@@ -857,7 +856,7 @@ parameters that the bench states (code 32, halves of about 135 ns, CLKREF at 250
 reset test as a second top. It takes about 1.4 s. The flow bench takes mr_seq through Yosys and
 the kit's stock OpenROAD flow for sky130hd and times the routed block at the slow and fast
 Liberty. Figures from ``signoff sim signoff/moonrise.toml seq`` and ``... flow``, commit
-325533f.
+325533f, and for S5 commit 4a932bc, which adds 8 checks (858).
 
 .. list-table::
    :header-rows: 1
@@ -907,4 +906,5 @@ Liberty. Figures from ``signoff sim signoff/moonrise.toml seq`` and ``... flow``
        clock, whose enable (state not OFF, or EN seen high) is latched while CLKREF is low.
        Leaving OFF takes the same CLKREF edge as before, since the enable comes from the EN
        synchroniser one edge ahead.
-     - idd_pd_clock 0.271 uA at ff (at most 0.3); seq bench 858 checks, 0 failures.
+     - idd_pd_clock 0.271 uA at ff (at most 0.3); seq bench 858 checks, 0 failures (commit
+       4a932bc).

@@ -61,13 +61,13 @@ window opens once the ladder has settled.
 | recover (us) | 6.0 | 2.783 | 3.186 | 2.392 | extracted core | met |
 | idd_active (uA) | 90 at tt | 69.45 | | | extracted core | met |
 | idd_pd (uA) | 2.0 at fast | | | 1.445 | extracted core | met |
-| idd_pd_clock (uA), own row: the sequencer's CLKREF switching in power-down | 0.3 at fast | | | 0.2713 | sequencer from Liberty (OpenSTA) | met (`signoff sim`, the CLKREF gate's commit) |
+| idd_pd_clock (uA), own row: the sequencer's CLKREF switching in power-down | 0.3 at fast | | | 0.2713 | sequencer from Liberty (OpenSTA) | met (`signoff sim`, commit 4a932bc) |
 | duty (%), stretch | 47 to 53 | 50.07 | 50.01 | 50.14 | extracted core | met |
 | por_ramp hold (us) | 0.1 to 2.5 | 0.842 | 2.243 | 0.260 | extracted core | met |
 | por_dip hold (us) | see signoff/moonrise.toml | 0.617 | 1.348 | 0.365 | extracted core | met |
 | bias start (us) | see signoff/moonrise.toml | 0.145 | 0.596 | 0.451 | schematic | met |
-| seq_bench, seq_checks, seq_reset (count) | 0; at least 50; 0 | 0 failed of 850; 0 unknown | | | RTL and model in Icarus | met (`signoff sim`, commit 325533f) |
-| flow rows: route violations; setup and hold slack at slow and fast (ns) | 0; at least 0 | 0; setup 54.86 and 56.39, hold 0.692 and 0.221 | | | routed sequencer, OpenSTA | met (`signoff sim`, commit 325533f) |
+| seq_bench, seq_checks, seq_reset (count) | 0; at least 50; 0 | 0 failed of 858; 0 unknown | | | RTL and model in Icarus | met (`signoff sim`, commit 4a932bc) |
+| flow rows: route violations; setup and hold slack at slow and fast (ns) | 0; at least 0 | 0; setup 54.86 and 56.39, hold 0.668 and 0.211 | | | routed sequencer, OpenSTA | met (`signoff sim`, commit 4a932bc) |
 
 The recovery after the 1 us dip to 0.8 V takes 0.6 to 1.0 us longer than in the run of
 849b18d, because 0.8 V lies under the falling threshold of the supply-detect reset, which now

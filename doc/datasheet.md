@@ -126,16 +126,16 @@ The sequencer's share of the active current (7.369 uA) is OpenSTA's estimate fro
 | row | quantity | limit | unit | figure | from |
 |---|---|---|---|---|---|
 | seq_bench | failed checks of the sequencer's bench around the model | 0 | count | 0 | RTL and model in Icarus |
-| seq_checks | checks that the bench made | at least 50 | count | 850 | RTL and model in Icarus |
+| seq_checks | checks that the bench made | at least 50 | count | 858 | RTL and model in Icarus |
 | seq_reset | outputs that are X or Z after reset in the Icarus reset test | 0 | count | 0 | RTL in Icarus |
 | flow_drc | detailed-route violations in the kit's OpenROAD flow | 0 | count | 0 | routed sequencer |
-| flow_setup_slow | worst setup slack at the slow Liberty, 5 % derate | at least 0 | ns | 54.864 | routed sequencer, OpenSTA |
-| flow_hold_slow | worst hold slack at the slow Liberty, 5 % derate | at least 0 | ns | 0.6917 | routed sequencer, OpenSTA |
-| flow_setup_fast | worst setup slack at the fast Liberty, 5 % derate | at least 0 | ns | 56.391 | routed sequencer, OpenSTA |
-| flow_hold_fast | worst hold slack at the fast Liberty, 5 % derate | at least 0 | ns | 0.2209 | routed sequencer, OpenSTA |
+| flow_setup_slow | worst setup slack at the slow Liberty, 5 % derate | at least 0 | ns | 54.863 | routed sequencer, OpenSTA |
+| flow_hold_slow | worst hold slack at the slow Liberty, 5 % derate | at least 0 | ns | 0.6678 | routed sequencer, OpenSTA |
+| flow_setup_fast | worst setup slack at the fast Liberty, 5 % derate | at least 0 | ns | 56.389 | routed sequencer, OpenSTA |
+| flow_hold_fast | worst hold slack at the fast Liberty, 5 % derate | at least 0 | ns | 0.2112 | routed sequencer, OpenSTA |
 
 These rows were not in the run of commit 3c39621. The figures are from `signoff sim
-signoff/moonrise.toml seq` and `... flow` on commit 325533f. The seq bench makes 846 checks
+signoff/moonrise.toml seq` and `... flow` on commit 4a932bc. The seq bench makes 854 checks
 over 82 cases and the reset test 4 more. Its first run found two faults of the sequencer, an EN
 return early in a shutdown that woke 3.26 to 3.51 us after EN's second rise, and READY falling
 inside a CLK pulse at a bias_ok reset; both are mended in the RTL (the note "Sequencer bench:
