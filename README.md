@@ -29,50 +29,49 @@ settled when the oscillator starts (the note "Precharge of the ladder top").
 
 ## Results
 
-The figures below are from the rehearsal run, `bash .ci/run` on a clean clone of commit d8cfc31
-with an empty HOME, which was stopped before its end. Osc at slow, supply at slow and the trim
-bench at slow come from `signoff sim` at slow on the benches as fixed since (a probe window too
-short for the slow clock, a session stop that ngspice passed, a reference step that came before
-a mismatch sample's first firing), and por_dip at fast, which that run did not reach, from the
-whole run of 57d3bae with the same circuit and deck. Every macro-level row runs with the drawn
-and extracted core (signoff/core.toml passes DRC, LVS and core_freq_tt in the same run); the
-bias, ladder precharge, phase control, supply-detect reset and pin cells are schematics, and the bias rows are
-from the bias block's own schematic bench. The trimmed rows use the code that the real-number
-model picks from its own run's block decks (codes 29, 2 and 57 at tt, slow and fast, since commit
-cbc6a89; 28, 2 and 57 before), and every
-window opens once the ladder has settled.
+The figures below are from the whole sign-off run `bash .ci/run` on a clean clone of commit
+c1d68ba with an empty HOME, which ended with SIGNOFF PASS for signoff/core.toml and
+signoff/moonrise.toml. Every macro-level row runs with the drawn and extracted core
+(signoff/core.toml passes DRC, LVS and core_freq_tt, 3.8972 MHz, in the same run). The bias,
+ladder precharge, phase control, supply-detect reset and pin cells are schematics, and the bias
+rows are from the bias block's own schematic bench. The trimmed rows use the code that the
+real-number model picks from its own run's block decks (29, 2 and 57 at tt, slow and fast), and
+every window opens once the ladder has settled. The sequencer rows come from the RTL and the
+model in Icarus, the flow rows from the routed sequencer, and idd_pd_clock from OpenSTA on the
+ff 100 C Liberty.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.886 | | | extracted core | met |
-| osc_halves | at least 40 | 42 | 42 | 43 | extracted core | met |
-| first_period (%), own row | 0.25 | 0.060 | 0.099 | 0.127 | extracted core | met (osc by `signoff sim`, commit b32e79c) |
-| trim_low | 0.80 | 0.7505 | 0.7491 | 0.7535 | model | met |
-| trim_high | 1.20 | 1.3390 | 1.3390 | 1.3321 | model | met |
-| trim_step (%) | 1.0 | 0.923 | 0.929 | 0.911 | model | met |
-| trim_reach (MHz) | 3.96 to 4.04 | 3.9942 | 4.0047 | 4.0174 | extracted core | met (trim by `signoff sim`, commit b32e79c) |
-| trim_reach_mc (MHz), 5 samples | 3.96 to 4.04 | 3.980 to 3.997 | 3.969 to 4.002 | 3.989 to 4.017 | extracted core | met |
-| model_agree (%) | 0.5 | 0.097 | 0.315 | 0.406 | model and extracted core | met (trim by `signoff sim`, commit b32e79c) |
-| model_logic (ns), own row | 0.5 | 0.423 | 0.297 | 0.121 | drawn core, block decks | met |
-| supply (%) | 0.5 | 0.255 | 0.388 | 0.162 | extracted core | met |
-| temp (%) | 2.0 (stretch 1.0) | 0.662 | 0.276 | 0.898 | extracted core | met, stretch met |
-| cancel (%) | 1.0 | 0.635 | 0.659 | | extracted core | met |
-| wake (us) | 3.0 | 2.177 | 2.354 | 2.028 | extracted core | met (`signoff sim`, commit c77b84f) |
-| recover (us) | 6.0 | 2.783 | 3.186 | 2.392 | extracted core | met |
-| idd_active (uA) | 90 at tt | 69.45 | | | extracted core | met |
-| idd_pd (uA) | 2.0 at fast | | | 1.445 | extracted core | met |
-| idd_pd_clock (uA), own row: the sequencer's CLKREF switching in power-down | 0.3 at fast | | | 0.2713 | sequencer from Liberty (OpenSTA) | met (`signoff sim`, commit 4a932bc) |
-| duty (%), stretch | 47 to 53 | 50.07 | 50.01 | 50.14 | extracted core | met |
-| por_ramp hold (us) | 0.1 to 2.5 | 0.842 | 2.243 | 0.260 | extracted core | met |
-| por_dip hold (us) | see signoff/moonrise.toml | 0.617 | 1.348 | 0.365 | extracted core | met |
-| bias start (us) | see signoff/moonrise.toml | 0.145 | 0.596 | 0.451 | schematic | met |
-| seq_bench, seq_checks, seq_reset (count) | 0; at least 50; 0 | 0 failed of 858; 0 unknown | | | RTL and model in Icarus | met (`signoff sim`, commit 4a932bc) |
-| flow rows: route violations; setup and hold slack at slow and fast (ns) | 0; at least 0 | 0; setup 54.86 and 56.39, hold 0.668 and 0.211 | | | routed sequencer, OpenSTA | met (`signoff sim`, commit 4a932bc) |
+| osc_freq_tt (MHz) | 3.8 to 4.2 | 3.8858 | | | extracted core | met |
+| osc_halves | at least 40 | 43 | 42 | 43 | extracted core | met |
+| first_period (%), own row | 0.25 | 0.0608 | 0.0965 | 0.1315 | extracted core | met |
+| trim_low | 0.80 | 0.7502 | 0.7488 | 0.7531 | model | met |
+| trim_high | 1.20 | 1.3392 | 1.3399 | 1.3313 | model | met |
+| trim_step (%) | 1.0 | 0.9238 | 0.9306 | 0.9121 | model | met |
+| trim_reach (MHz) | 3.96 to 4.04 | 3.9942 | 4.0043 | 4.0173 | extracted core | met |
+| trim_reach_mc (MHz), 5 samples | 3.96 to 4.04 | 3.9907 to 4.0196 | 3.9689 to 4.0008 | 3.989 to 4.0173 | extracted core | met |
+| model_agree (%) | 0.5 | 0.1098 | 0.3163 | 0.4063 | model and extracted core | met |
+| model_logic (ns), own row | 0.5 | 0.4219 | 0.3018 | 0.0979 | drawn core, block decks | met |
+| supply (%) | 0.5 | 0.2422 | 0.3755 | 0.1533 | extracted core | met |
+| temp (%) | 2.0 (stretch 1.0) | 0.66 | 0.2782 | 0.8997 | extracted core | met, stretch met |
+| cancel (%) | 1.0 | 0.6255 | 0.6514 | | extracted core | met |
+| wake (us) | 3.0 | 2.1822 | 2.3588 | 2.0335 | extracted core | met |
+| recover (us) | 6.0 | 2.7917 | 3.2191 | 2.3924 | extracted core | met |
+| idd_active (uA) | 90 at tt | 70.13 | | | extracted core | met |
+| idd_pd (uA) | 2.0 at fast | | | 1.5142 | extracted core | met |
+| idd_pd_clock (uA), own row: the sequencer's CLKREF switching in power-down | 0.3 at fast | | | 0.2713 | sequencer from Liberty (OpenSTA) | met |
+| duty (%), stretch | 47 to 53 | 50.081 | 50.025 | 50.143 | extracted core | met |
+| por_ramp hold (us) | 0.1 to 2.5 | 0.8419 | 2.2429 | 0.2602 | extracted core | met |
+| por_ramp edge (us) | 6.0 | 3.0327 | 4.7091 | 2.384 | extracted core | met |
+| por_dip hold (us) | 0.1 to 2.5 | 0.6174 | 1.3479 | 0.3654 | extracted core | met |
+| por_dip edge (us), no CLK edge before READY | 6.0 | 2.8407 | 3.801 | 2.4078 | extracted core | met |
+| bias start (us) | 1.0 | 0.1453 | 0.5957 | 0.4509 | schematic | met |
+| seq_bench, seq_checks, seq_reset (count) | 0; at least 50; 0 | 0 failed of 858; 0 unknown | | | RTL and model in Icarus | met |
+| flow rows: route violations; setup and hold slack at slow and fast (ns) | 0; at least 0 | 0; setup 54.86 and 56.39, hold 0.668 and 0.211 | | | routed sequencer, OpenSTA | met |
 
-The recovery after the 1 us dip to 0.8 V takes 0.6 to 1.0 us longer than in the run of
-849b18d, because 0.8 V lies under the falling threshold of the supply-detect reset, which now
-catches the dip. The CI's recover deck at tt, rerun with por_b saved, shows por_b low from
-3.37 to 4.85 us.
+The recovery after the 1 us dip to 0.8 V is handled by the supply-detect reset, whose falling
+threshold lies above 0.8 V. The CI's recover deck at tt, rerun with por_b saved (commit
+57d3bae), showed por_b low from 3.37 to 4.85 us.
 
 The rows that are not met, and every part not built yet, are listed in signoff/pending with
 their best figure and reason. CI prints that list at the end of every run.

@@ -215,3 +215,15 @@ The precharge took the nominal trim runs' wait after READY from 0.87, 1.62 and 0
 shift of vh and vl that the reference inputs set up after the release, with the ladder's own
 time constant. The total, 358.5 us, is back at the 359.3 us of commit 6e8b1f9, not the 287 us
 that a fifth less would be.
+
+## With the sequencer's bench, its flow and the CLKREF gate
+
+Rehearsal `bash .ci/run` on a clean clone of commit c1d68ba with an empty HOME, on this machine
+with its eight threads free: make test took 5241 s of wall time and 34385 s user plus 155 s
+system CPU (576 CPU-minutes). The seq bench adds about 2 s and the flow bench about 3
+CPU-minutes of one thread, and neither simulates the macro. The whole-macro microseconds of that
+run, counted as above: osc 24.2, core 8.0, wake 19.5, recover 27.0, power 21.0, timeout 8.0,
+por_ramp 21.3, por_dip 32.6, trim 97.6 (36.06, 29.37 and 32.16 at tt, slow and fast), supply
+31.4, temp 49.0 and cancel 17.0, in all 356.6 us against the 287 us that a fifth under the 359.3
+us of commit 6e8b1f9 would be. The trim samples differ from the run of e5c3e7b by the codes
+that their calibration picks.
