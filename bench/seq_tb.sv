@@ -767,15 +767,15 @@ module seq_tb;
   endtask
 
   // SECOND PULSE AGAINST THE RAW_CLK EDGE
-  // tlog2 is set to 1 ns and both comparator outputs are shifted by 1 ns minus the lead.
-  task automatic case_lead(input real lead);
+  // tlog2 is set to 1 ns and both comparator outputs are shifted by 1 ns minus the advance.
+  task automatic case_advance(input real advance);
     bit  awake;
     real t_en, edge1, edge2, second1, second2;
-    begin_case($sformatf("lead_%+0.2fns", lead),
-               $sformatf(", so the second pulse leads its raw_clk edge by %+.2f ns", lead));
+    begin_case($sformatf("advance_%+0.2fns", advance),
+               $sformatf(", so the second pulse comes %+.2f ns ahead of its raw_clk edge", advance));
     osc.tlog2[1] = 1e-9;
     osc.tlog2[2] = 1e-9;
-    cmp_delay = 1.0 - lead;
+    cmp_delay = 1.0 - advance;
     wake(t_en, awake);
     check(awake && phase_releases == 1 && ready_rose - t_en <= WAKE_NS,
           $sformatf("READY rises within 3 us of EN at the first release (%s, %0d releases)",
@@ -790,11 +790,11 @@ module seq_tb;
       begin @(posedge cmp2); @(posedge cmp2); second2 = $realtime; end
       begin @(negedge raw_clk); edge2 = $realtime; end
     join
-    check(edge1 - second1 > lead - TINY && edge1 - second1 < lead + TINY
-          && edge2 - second2 > lead - TINY && edge2 - second2 < lead + TINY,
-          $sformatf("the second pulses lead raw_clk's edges by %+.2f ns (cmp1 %+.4f, cmp2 %+.4f ns)", lead,
+    check(edge1 - second1 > advance - TINY && edge1 - second1 < advance + TINY
+          && edge2 - second2 > advance - TINY && edge2 - second2 < advance + TINY,
+          $sformatf("the second pulses come %+.2f ns ahead of raw_clk's edges (cmp1 %+.4f, cmp2 %+.4f ns)", advance,
                     edge1 - second1, edge2 - second2));
-    hold_check(4000.0, "with the lead moved");
+    hold_check(4000.0, "with the advance moved");
     end_case();
   endtask
 
@@ -872,7 +872,7 @@ module seq_tb;
     at -= 8;
     if (at < 5) begin case_lock(shifts[at]); return; end
     at -= 5;
-    if (at < 9) begin case_lead(1.0 - 0.25 * at); return; end
+    if (at < 9) begin case_advance(1.0 - 0.25 * at); return; end
     exists = 1'b0;
   endtask
 

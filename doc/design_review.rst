@@ -106,7 +106,7 @@ Severity is *blocks* (a row of the specification cannot be met without the fix) 
      - blocks wake in silicon
      - Each side's count is checked at the edge that ends the other side's half.
      - Sequencer bench with the second pulse's advance on the edge swept, gate-level wake.
-     - Built in rtl/mr_seq.sv. The seq bench (commit e81a33b) sweeps the second pulse's lead on
+     - Built in rtl/mr_seq.sv. The seq bench (commit e81a33b) sweeps the second pulse's advance on
        the raw_clk edge from -1 to +1 ns in 0.25 ns steps: wake at the first release and no
        reset at every step. The RTL has no delays, so this checks which edge reads each count,
        not the gate-level race; a gate-level wake is not run.
@@ -870,7 +870,7 @@ Liberty. Figures from ``signoff sim signoff/moonrise.toml seq`` and ``... flow``
      - The logic needs a self-checking bench around the model, with cases that move the model
        where they test something: wake, EN falling and returning, missing and extra pulses,
        a stopped oscillator, bias_ok falling, por_b in a dip, random states, raw_clk at
-       CLKREF's rate and the second pulse's lead.
+       CLKREF's rate and the second pulse's advance on its edge.
      - 82 cases, 846 checks. A case that never reaches its check counts as a failure, and every
        case checks that CLK never rises while READY is low. The first run (commit e81a33b)
        failed 5 checks: EN rising again within 0.5 us of its fall woke 3.26 to 3.51 us later,

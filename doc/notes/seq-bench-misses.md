@@ -47,5 +47,5 @@ oscillator's READY falls 2.40 to 2.44 us after the last divided-clock toggle, ag
 
 - The random states of the dip cases load the state register with one of its six named codes
   only, because Icarus has no cast into an enum. The two unused codes are not loaded.
-- The RTL has no delays, so the sweep of the second pulse's lead from -1 to +1 ns checks the
+- The RTL has no delays, so the sweep of the second pulse's advance on its edge from -1 to +1 ns checks the
   edge that reads each count, not a gate-level race.
