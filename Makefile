@@ -133,6 +133,30 @@ review-trim-span: all
 	    low = run ~ /_code_0\.0_/; ok = low ? $$NF >= 4.08 : $$NF <= 3.92; bad += !ok; \
 	    printf "%-40s %8.4f MHz  %s\n", run, $$NF, ok ? "ok" : "MISSED" } END { exit bad > 0 }'
 
+# The trim bench on the nominal part and 30 fixed-seed mismatch samples at one corner (slow,
+# where the range leaves the least room below the nominal part's code, unless TRIM_MC_CORNER says
+# otherwise). Every run is listed with its code and f, and the target fails when a run missed
+# 4.00 MHz +-1 % or printed no f_mhz.
+TRIM_MC_CORNER  ?= slow
+TRIM_MC_SAMPLES ?= 30
+TRIM_MC_JOBS    ?= 4
+TRIM_MC_DIR     := build/review_trim_mc_$(TRIM_MC_CORNER)
+
+review-trim-mc: all
+	-$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_MC_CORNER) --samples $(TRIM_MC_SAMPLES) -j $(TRIM_MC_JOBS) \
+	    --out $(TRIM_MC_DIR) > $(TRIM_MC_DIR).log 2>&1
+	@runs=0; bad=0; for log in $(TRIM_MC_DIR)/spec/trim/*/command.log; do \
+	  runs=$$((runs + 1)); \
+	  awk -v run="$$(basename $$(dirname $$log))" '/^(code|f_mhz|calibration) = / { value[$$1] = $$3 } \
+	    END { if (!("f_mhz" in value)) { printf "%-24s no f_mhz\n", run; exit 1 } \
+	      ok = value["f_mhz"] >= 3.96 && value["f_mhz"] <= 4.04; \
+	      printf "%-24s code %2d  f %.5f MHz  calibration %s  %s\n", run, value["code"], value["f_mhz"], \
+	        ("calibration" in value) ? value["calibration"] : "-", ok ? "ok" : "MISSED"; exit !ok }' \
+	    $$log || bad=$$((bad + 1)); \
+	done; \
+	echo "review-trim-mc: $$runs runs, $$bad missed or without a figure"; \
+	[ $$runs -eq $$(($(TRIM_MC_SAMPLES) + 1)) ] && [ $$bad -eq 0 ]
+
 # Mean vh while running against the ladder's own tap voltage (references and charge return
 # held), at codes 0, 32 and 63 at every corner. Each of the 9 pairs must give both figures.
 review-vh-shift: all
@@ -198,4 +222,4 @@ review-supply-codes: all
 	done; \
 	[ $$logs -eq 3 ] || { echo "review-supply-codes: $$logs runs, not 3"; exit 1; }
 
-.PHONY: review-model-codes review-vh-shift review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings
+.PHONY: review-trim-mc review-model-codes review-vh-shift review-supply-codes review-cmp review-wake review-dip review-timeout review-lock review-por review-por-alone review-trim-span review-paths review-crossings

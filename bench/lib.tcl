@@ -361,7 +361,17 @@ proc model_trim {} {
     print_parameters $p
     puts "model_code = $code"
     puts [format "f_model_mhz = %.5f" [lindex $f $code]]
+    trim_room $f
     return [list $code $f $p]
+}
+
+# Room that the code range leaves for a part whose f runs slower or faster than this one's by
+# mismatch: how far f may fall before code 0 no longer reaches 3.96 MHz, and how far it may rise
+# before code 63 no longer comes under 4.04 MHz, in % of f. room_pct is the smaller.
+proc trim_room {f} {
+    set slower [expr {100 * (1 - 3.96 / [lindex $f 0])}]
+    set faster [expr {100 * (4.04 / [lindex $f 63] - 1)}]
+    puts [format "room_slower_pct = %.3f\nroom_faster_pct = %.3f\nroom_pct = %.3f" $slower $faster [expr {min($slower, $faster)}]]
 }
 
 # LADDER SETTLING AFTER A TRIM CHANGE
