@@ -8,7 +8,7 @@ mr_bias start-up, loop gain and power-down
 
 * MIRROR UNITS
 .subckt unit_cascode out vbp vbpc vdd
-xlower mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlower mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xupper out vbpc mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends unit_cascode
 
@@ -28,36 +28,34 @@ ven en_pwl 0 pwl(0 0 2u 0 2.001u {vdd} 7u {vdd} 7.01u 0.8 8.01u 0.8 8.02u {vdd} 
 vens en_drive en_pwl 0
 ren en_drive bias_en 1k
 
-xdut vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias
+xdut vdd 0 bias_en vbp vbpc vbp_t ladder vbp_ctat vbn_ptat bias_ok mr_bias
 
 * LADDER LOAD
-xl1 ladder vbp_l vbpc vddl unit_cascode
-xl2 ladder vbp_l vbpc vddl unit_cascode
+* The IL leg and the bias block's ladder top share meet at the ladder.
+xl1 ladder vbp vbpc vddl unit_cascode
+xl2 ladder vbp vbpc vddl unit_cascode
 vil ladder ladder_res 0
 xrl ladder_res 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-* CAPACITOR CURRENT LEGS
-xc1a leg1 vbp_c vbpc vddl unit_cascode
-xc1b leg1 vbp_c vbpc vddl unit_cascode
-xc1c leg1 vbp_c vbpc vddl unit_cascode
-xc1d leg1 vbp_c vbpc vddl unit_cascode
+* CAPACITOR CURRENT LEGS AND THE PRECHARGE LEG
+* Legs A and B of the mirror, and the four units of the ladder precharge, which sit on the line
+* in power-down and while the bias starts.
+xc1a leg1 vbp vbpc vddl unit_cascode
+xc1b leg1 vbp vbpc vddl unit_cascode
+xc1c leg1 vbp vbpc vddl unit_cascode
+xc1d leg1 vbp vbpc vddl unit_cascode
 vic leg1 leg1_res 0
 xrc1 leg1_res 0 0 sky130_fd_pr__res_high_po w=0.35 l=40
-xc2a leg2 vbp_c vbpc vddl unit_cascode
-xc2b leg2 vbp_c vbpc vddl unit_cascode
-xc2c leg2 vbp_c vbpc vddl unit_cascode
-xc2d leg2 vbp_c vbpc vddl unit_cascode
+xc2a leg2 vbp vbpc vddl unit_cascode
+xc2b leg2 vbp vbpc vddl unit_cascode
+xc2c leg2 vbp vbpc vddl unit_cascode
+xc2d leg2 vbp vbpc vddl unit_cascode
 xrc2 leg2 0 0 sky130_fd_pr__res_high_po w=0.35 l=40
-xc3a leg3 vbp_c vbpc vddl unit_cascode
-xc3b leg3 vbp_c vbpc vddl unit_cascode
-xc3c leg3 vbp_c vbpc vddl unit_cascode
-xc3d leg3 vbp_c vbpc vddl unit_cascode
+xc3a leg3 vbp vbpc vddl unit_cascode
+xc3b leg3 vbp vbpc vddl unit_cascode
+xc3c leg3 vbp vbpc vddl unit_cascode
+xc3d leg3 vbp vbpc vddl unit_cascode
 xrc3 leg3 0 0 sky130_fd_pr__res_high_po w=0.35 l=40
-xc4a leg4 vbp_c vbpc vddl unit_cascode
-xc4b leg4 vbp_c vbpc vddl unit_cascode
-xc4c leg4 vbp_c vbpc vddl unit_cascode
-xc4d leg4 vbp_c vbpc vddl unit_cascode
-xrc4 leg4 0 0 sky130_fd_pr__res_high_po w=0.35 l=40
 
 * COMPARATOR TAILS
 xt1a tail1 vbp_t vddl unit_plain
@@ -75,22 +73,23 @@ vit2 tail2 0 1.2
 xbuf bias_ok 0 0 vddl vddl ok_buffered sky130_fd_sc_hd__buf_1
 
 * WIRING
-cw1 vbp_l 0 20f
-cw2 vbp_c 0 20f
+cw1 vbp 0 20f
+cw2 vbp_ctat 0 20f
+cw6 vbn_ptat 0 20f
 cw3 vbp_t 0 20f
 cw4 vbpc 0 20f
 cw5 bias_ok 0 20f
 
 * LOOP BREAK
 * Both sources stay behind 1 TOhm during the transient and are connected only for the loop-gain points.
-rfn xdut.nbias nbias_force 1e12
+rfn vbn_ptat nbias_force 1e12
 vfn nbias_force 0 0
 rfp xdut.pbias pbias_force 1e12
 vfp pbias_force 0 0
 
 .control
-save v(vdd) v(bias_en) v(bias_ok) v(ladder_res) v(vbp_l) v(vbp_c) v(vbp_t) v(vbpc) v(xl1.mid) v(xdut.l_mid)
-save v(xdut.nbias) v(xdut.pbias) i(vil) i(vic) i(vit1) i(vdd)
+save v(vdd) v(bias_en) v(bias_ok) v(ladder_res) v(vbp) v(vbp_ctat) v(vbp_t) v(vbpc) v(xl1.mid) v(xdut.c_mid1)
+save v(vbn_ptat) v(xdut.pbias) i(vil) i(vic) i(vit1) i(vdd)
 save @m.xl1.xlower.msky130_fd_pr__pfet_01v8[vdsat] @m.xl1.xupper.msky130_fd_pr__pfet_01v8[vdsat]
 
 * POWER-DOWN, START-UP, DIP, POWER-DOWN
@@ -104,8 +103,8 @@ meas tran tail_end avg i(vit1) from=6.5u to=7u
 meas tran ladder_end avg v(ladder_res) from=6.5u to=7u
 meas tran idd_on avg i(vdd) from=6.5u to=7u
 meas tran idd_off avg i(vdd) from=14u to=15u
-meas tran off_l find v(vbp_l) at=14.9u
-meas tran off_c find v(vbp_c) at=14.9u
+meas tran off_vbp find v(vbp) at=14.9u
+meas tran off_ctat find v(vbp_ctat) at=14.9u
 meas tran off_t find v(vbp_t) at=14.9u
 meas tran off_cascode find v(vbpc) at=14.9u
 meas tran off_ok find v(bias_ok) at=14.9u
@@ -134,8 +133,8 @@ let idd_ua = -idd_on*1e6
 let leak_ua = -idd_off*1e6
 let ok_rise_us = (ok_rise - en_time)*1e6
 let ok_fall_ns = (ok_fall - dip_time)*1e9
-let off_low = off_l
-let off_low = (off_low + off_c - abs(off_low - off_c))/2
+let off_low = off_vbp
+let off_low = (off_low + off_ctat - abs(off_low - off_ctat))/2
 let off_low = (off_low + off_t - abs(off_low - off_t))/2
 let off_low = (off_low + off_cascode - abs(off_low - off_cascode))/2
 let off_gate_mv = (supply - off_low)*1e3
@@ -145,15 +144,15 @@ print start_us il_ua il_r ic_ua ic_il tail_ua idd_ua leak_ua ok_rise_us ok_fall_
 * OPERATING POINT AND HEADROOM
 alter vens dc = tran1.supply
 op
-let vsg_v = v(vdd) - v(vbp_l)
+let vsg_v = v(vdd) - v(vbp)
 let vbpc_v = v(vbpc)
 let sat_margin_mv = (v(vdd) - v(xl1.mid) - @m.xl1.xlower.msky130_fd_pr__pfet_01v8[vdsat])*1e3
-let ref_margin_mv = (v(xdut.l_mid) - v(vbp_l) - @m.xl1.xupper.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+let ref_margin_mv = (v(xdut.c_mid1) - v(vbp) - @m.xl1.xupper.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 let out_max_v = v(xl1.mid) - @m.xl1.xupper.msky130_fd_pr__pfet_01v8[vdsat]
 print vsg_v vbpc_v sat_margin_mv ref_margin_mv out_max_v
 let tail_full = i(vit1)
-let nbias_low = v(xdut.nbias) - 2m
-let nbias_high = v(xdut.nbias) + 2m
+let nbias_low = v(vbn_ptat) - 2m
+let nbias_high = v(vbn_ptat) + 2m
 let pbias_low = v(xdut.pbias) - 2m
 let pbias_high = v(xdut.pbias) + 2m
 let step = 2m
@@ -164,11 +163,11 @@ let step = 2m
 * gates on the far side of the loop, so the product of the two is the return ratio.
 alter rfn r = 1
 dc vfn $&nbias_low $&nbias_high $&step
-let gain_np = (v(xdut.pbias)[2] - v(xdut.pbias)[0])/(v(xdut.nbias)[2] - v(xdut.nbias)[0])
+let gain_np = (v(xdut.pbias)[2] - v(xdut.pbias)[0])/(v(vbn_ptat)[2] - v(vbn_ptat)[0])
 alter rfn r = 1e12
 alter rfp r = 1
 dc vfp $&op1.pbias_low $&op1.pbias_high $&op1.step
-let gain_pn = (v(xdut.nbias)[2] - v(xdut.nbias)[0])/(v(xdut.pbias)[2] - v(xdut.pbias)[0])
+let gain_pn = (v(vbn_ptat)[2] - v(vbn_ptat)[0])/(v(xdut.pbias)[2] - v(xdut.pbias)[0])
 let loop_gain = gain_pn*dc1.gain_np
 print loop_gain
 

@@ -76,7 +76,7 @@ proc trim_sources {code} {
 proc drawn_core {trim {controls {}}} {
     set vdd $::env(SIGNOFF_VDD)
     set lines [list "vvdd vdd 0 {vdd}" "ven en_src 0 {vdd}" "ren en_src bias_en 1k" \
-        "xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias" $trim]
+        "xbias vdd 0 bias_en vbp vbpc vbp_t ladder_top vbp_ctat vbn_ptat bias_ok mr_bias" $trim]
     foreach net $::switch_nets {
         set value [expr {$net in {dis1 dis2} ? $vdd : 0}]
         if {[dict exists $controls $net]} {
@@ -84,7 +84,7 @@ proc drawn_core {trim {controls {}}} {
         }
         lappend lines "vsw_$net $net 0 $value"
     }
-    lappend lines "xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 [join $::switch_nets] out1 out2 ladder_top mr_core"
+    lappend lines "xcore vdd 0 vbp vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 [join $::switch_nets] out1 out2 ladder_top mr_core"
     foreach side {1 2} {
         foreach load {a b} {
             lappend lines "xout$side$load out$side 0 0 vdd vdd out$side$load sky130_fd_sc_hd__buf_1"
@@ -322,8 +322,8 @@ proc bias_start {} {
     set half [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set body [join [list "vvdd vdd 0 {vdd}" \
         "ven en_src 0 pwl(0 0 10n 0 11n {vdd})" "ren en_src bias_en 1k" \
-        "xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias" \
-        "xload bias_ok 0 0 vdd vdd bias_ok_load sky130_fd_sc_hd__buf_1" \
+        "xbias vdd 0 bias_en vbp vbpc vbp_t top vbp_ctat vbn_ptat bias_ok mr_bias" \
+        "rtop top 0 130k" "xload bias_ok 0 0 vdd vdd bias_ok_load sky130_fd_sc_hd__buf_1" \
         ".control" "save v(bias_en) v(bias_ok)" "tran 0.1n 2u 0 1n" \
         "meas tran t_en when v(bias_en)=$half rise=1" \
         "meas tran t_ok when v(bias_ok)=$half rise=1" \

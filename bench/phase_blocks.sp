@@ -19,7 +19,7 @@ moonrise-osc phase_blocks: the logic delays behind each firing, Vstart and the r
 vvdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src bias_en 1k
-xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias
+xbias vdd 0 bias_en vbp vbpc vbp_t ladder_top vbp_ctat vbn_ptat bias_ok mr_bias
 * code 32: trim5 high, the rest low
 vt5 trim5 0 {vdd}
 vt4 trim4 0 0
@@ -33,7 +33,7 @@ vtb3 trim_b3 0 {vdd}
 vtb2 trim_b2 0 {vdd}
 vtb1 trim_b1 0 {vdd}
 vtb0 trim_b0 0 {vdd}
-xcore vdd 0 vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
+xcore vdd 0 vbp vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h out1 out2 ladder_top mr_core
 xout1a out1 0 0 vdd vdd out1a sky130_fd_sc_hd__buf_1
 xout1b out1 0 0 vdd vdd out1b sky130_fd_sc_hd__buf_1

@@ -14,12 +14,12 @@ ren en_src bias_en 1k
 
 * BLOCKS
 * The mirror, ladder and charge return are the drawn core's own schematics, so the ladder
-* current can be read between the IL leg and the ladder top.
-xbias vdd 0 bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias
-xmirror vdd 0 vbp_l vbp_c vbpc ladder_in leg_a leg_b mr_mirror
+* current can be read between the ladder top and the IL leg with the bias block's share.
+xbias vdd 0 bias_en vbp vbpc vbp_t ladder_in vbp_ctat vbn_ptat bias_ok mr_bias
+xmirror vdd 0 vbp vbpc ladder_in leg_a leg_b mr_mirror
 vil ladder_in top 0
 xladder vdd 0 top vl vh trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 mr_ladder
-xrefcomp vdd 0 vbp_c vh vl mr_refcomp
+xrefcomp vdd 0 vbp vh vl mr_refcomp
 
 * COMPARATOR TAILS
 * Eight tail units load vbp_t as the two comparators do.

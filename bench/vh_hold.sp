@@ -19,8 +19,8 @@ rhold_r1l xdut.r1l vdd {r_hold}
 rhold_r1h xdut.r1h 0 {r_hold}
 rhold_r2l xdut.r2l vdd {r_hold}
 rhold_r2h xdut.r2h 0 {r_hold}
-rhold_sh xdut.xcore.xrefcomp_sh5 0 {r_hold}
-rhold_sd xdut.xcore.xrefcomp_sd5 0 {r_hold}
+rhold_sh xdut.xcore.xrefcomp_sh3 0 {r_hold}
+rhold_sd xdut.xcore.xrefcomp_sd3 0 {r_hold}
 
 .control
 save v(xdut.xcore.vh) v(xdut.xcore.vl) v(ready)

@@ -20,9 +20,9 @@ set row {
         trim4 trim4 right trim_b4 trim_b4 right trim5 trim5 right trim_b5 trim_b5 right
         vl vl down vh vh down VSS VSS down}}
     {mr_mirror xmirror 22 {
-        VDD VDD left vbp_c vbp_c left vbp_l vbp_l left ladder_in top left leg_a leg_a left
+        VDD VDD left vbp vbp left ladder_in top left leg_a leg_a left
         leg_b leg_b left vbpc vbpc left}}
-    {mr_refcomp xrefcomp 14 {VDD VDD left vbp_c vbp_c left VSS VSS left vh vh right vl vl right}}
+    {mr_refcomp xrefcomp 14 {VDD VDD left vbp vbp left VSS VSS left vh vh right vl vl right}}
     {mr_switch xswitch 16 {
         dis1 dis1 left dis2 dis2 left sa1 sa1 left sa2 sa2 left sb1 sb1 left sb2 sb2 left sbd sbd left
         r1l r1l left r1h r1h left r2l r2l left r2h r2h left VSS VSS left
@@ -37,10 +37,10 @@ set row {
 # Every block pin is carried sideways out of its block and down on metal3 to its net's metal4
 # track, so a drop meets no track but its own. Capacitor, reference and leg tracks come first,
 # with c1 and c2 apart, then a VSS track that shields them from the bias, supply and logic.
-set tracks {c1 ref1 vl top leg_a leg_b vh ref2 c2 VSS vbp_l vbp_c vbpc vbp_t VDD
+set tracks {c1 ref1 vl top leg_a leg_b vh ref2 c2 VSS vbp vbpc vbp_t VDD
     dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h
     trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 cmp1 cmp2}
-set ports {VDD VSS vbp_l vbp_c vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3
+set ports {VDD VSS vbp vbpc vbp_t trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3
     trim_b2 trim_b1 trim_b0 dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h cmp1 cmp2 top}
 set track_pitch 0.9
 set index 0

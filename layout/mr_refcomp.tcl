@@ -1,9 +1,9 @@
 # mr_refcomp: both six-device sources in one row over the sink's pair, with vh, the diode node and vl between
 source [file join [file dirname [info script]] draw.tcl]
 
-set p_w 0.65
-set p_l 2
-set p_count 6
+set p_w 0.86
+set p_l 6
+set p_count 4
 set n_w 1.0
 set n_l 8
 
@@ -16,7 +16,7 @@ set p_half_y [expr {$p_w / 2.0 + 1.095}]
 set n_half_y [expr {$n_w / 2.0 + 0.995}]
 set y_p 0
 set y_line(VDD) [expr {$p_half_y + 0.8}]
-set y_line(vbp_c) [expr {$y_line(VDD) + 0.8}]
+set y_line(vbp) [expr {$y_line(VDD) + 0.8}]
 set y_line(vh) [expr {-$p_half_y - 0.8}]
 set y_line(drain) [expr {$y_line(vh) - 0.8}]
 set y_line(vl) [expr {$y_line(drain) - 0.8}]
@@ -51,8 +51,8 @@ foreach {stack drain} {sh vh sd drain} {
             set x_last($stack) $x_drain
         }
         set x_previous $x_drain
-        vwire m1 $x [expr {[pad_y $p_w] + 0.06}] $y_line(vbp_c) 0.29
-        via1 $x $y_line(vbp_c)
+        vwire m1 $x [expr {[pad_y $p_w] + 0.06}] $y_line(vbp) 0.29
+        via1 $x $y_line(vbp)
         incr column
     }
 }
@@ -89,14 +89,14 @@ rect nwell 0 -$p_half_y $x_right $p_half_y
 set x_start -1.0
 set x_end [expr {$x_right + 1.0}]
 foreach net {VDD VSS} { hwire m2 $y_line($net) $x_start $x_end 0.5 }
-foreach net {vbp_c vh vl} { hwire m2 $y_line($net) $x_start $x_end 0.4 }
+foreach net {vbp vh vl} { hwire m2 $y_line($net) $x_start $x_end 0.4 }
 hwire m2 $y_line(drain) [expr {[strip_x $x_nd $n_l 1 0] - 0.3}] [expr {$x_last(sd) + 0.3}] 0.4
 
 # PINS
 foreach net {VDD VSS} {
     pin $net m2 [expr {$x_start - 0.6}] [expr {$y_line($net) - 0.25}] $x_start [expr {$y_line($net) + 0.25}]
 }
-pin vbp_c m2 [expr {$x_start - 0.6}] [expr {$y_line(vbp_c) - 0.2}] $x_start [expr {$y_line(vbp_c) + 0.2}]
+pin vbp m2 [expr {$x_start - 0.6}] [expr {$y_line(vbp) - 0.2}] $x_start [expr {$y_line(vbp) + 0.2}]
 foreach net {vh vl} {
     pin $net m2 $x_end [expr {$y_line($net) - 0.2}] [expr {$x_end + 0.6}] [expr {$y_line($net) + 0.2}]
 }

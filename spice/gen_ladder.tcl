@@ -38,7 +38,7 @@ proc generic_po {w l corner temp} {
 # does that with the largest step at any corner still 0.02 % under 0.95 %, which leaves room
 # for segment mismatch; 3 % at both ends would need 0.944 %.
 set ratio 1.0093         ;# frequency ratio per code at tt
-set x_mid 85000.0        ;# VH(32) - VL/2 in ohms, 0.425 V at 5 uA
+set x_mid 83170.0        ;# VH(32) - VL/2 in ohms, 0.416 V at 5 uA
 set n_vl 15              ;# VL = 15 narrow units, 0.147 V at 5 uA
 set n_bulk 12            ;# narrow units between VL and the drift string
 set n_drift 8            ;# res_generic_po pieces that fill the rest up to tap 0

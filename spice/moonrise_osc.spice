@@ -21,15 +21,15 @@ xit1 TRIM1 VSS VSS VDD VDD trim_ib1 sky130_fd_sc_hd__inv_1
 xit0 TRIM0 VSS VSS VDD VDD trim_ib0 sky130_fd_sc_hd__inv_1
 
 * BIAS
-xbias VDD VSS bias_en vbp_l vbp_c vbpc vbp_t bias_ok mr_bias cmp_scale={cmp_scale}
+xbias VDD VSS bias_en vbp vbpc vbp_t ladder_top vbp_ctat vbn_ptat bias_ok mr_bias cmp_scale={cmp_scale}
 
 * CORE
-xcore VDD VSS vbp_l vbp_c vbpc vbp_t trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
+xcore VDD VSS vbp vbpc vbp_t trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
 + dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h cmp1 cmp2 ladder_top mr_core
 
 * LADDER PRECHARGE
 * While the phase control is in reset, the ladder top is brought to its running level.
-xpre VDD VSS vbp_l vbpc phase_rst_b ladder_top mr_pre
+xpre VDD VSS vbp vbpc vbp_ctat vbn_ptat phase_rst_b ladder_top mr_pre
 
 * PHASE CONTROL
 xphase VDD VSS cmp1 cmp2 phase_rst_b gate_en seq_ready raw_clk CLK READY dis1 dis2 sa1 sa2 sb1 sb2 sbd r1l r1h r2l r2h por_b mr_phase
@@ -40,10 +40,11 @@ xseq VDD VSS en_i clkref_i cmp1 cmp2 raw_clk bias_ok por_b bias_en phase_rst_b g
 
 * WIRE ESTIMATES
 * Bias lines run about 150 um to the core, logic nets about 50 um.
-cw_vbpl vbp_l VSS 20f
-cw_vbpc vbp_c VSS 20f
+cw_vbp vbp VSS 20f
 cw_vbpcc vbpc VSS 20f
 cw_vbpt vbp_t VSS 20f
+cw_ctat vbp_ctat VSS 20f
+cw_ptat vbn_ptat VSS 20f
 cw_top ladder_top VSS 20f
 cw_raw raw_clk VSS 10f
 cw_dis1 dis1 VSS 5f
