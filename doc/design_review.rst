@@ -278,6 +278,13 @@ Findings of this project
        twice as slowly (1 % after 1.02 us from an IL step, was 0.55 us), so vh_shift_mv in osc
        at tt reads +9.5 where it read -6.2 while the running mean of vh is unchanged. Wake and
        recover not run again.
+   * - P9
+     - Mismatch moved f(32) 4.8 % (1 sigma); 7 of 30 samples at slow missed 4.00 MHz +-1 %.
+     - blocks trim_reach_mc
+     - One mirror line, Ic/IL's drift from a ladder-top share, larger units, range centred.
+     - spread; ``make review-trim-mc``.
+     - spread_dc 0.73 % at slow, 0.68 % at fast; trim_room 4.85 and 4.89 %; ``make
+       review-trim-mc`` 31 of 31 met at slow (3.982 to 4.018 MHz) and at fast (3.981 to 4.017 MHz).
 
 Supply-detect reset
 -------------------
@@ -694,7 +701,10 @@ At fs the comparator's delay residual moves the frequency with temperature. osc 
 so at TRIM 32 the frequency lies 0.93 % below it at -40 C and 2.06 % above it at 125 C, against
 the 2 % of the temperature row. The change of td2 - td1 from fs_cold to fs_hot (-3.7 ns per half)
 accounts for the 3.0 % between the two ends. ss_hot and ff_cold lie inside the ranges that the
-temp bench sweeps at slow and fast.
+temp bench sweeps at slow and fast. With the one-line bias (P9) the same three osc runs gave
+3.8943, 3.9261 and 3.9924 MHz at -40, 27 and 125 C: -0.81 and +1.69 % from the 27 C value.
+The comparator at fs_hot is unchanged: cmp_delay of review/crossings.toml on the same tree gave
+td1 9.96 ns and a residual move of 2.13 ns.
 
 Cases from the review of the first cut
 --------------------------------------

@@ -12,7 +12,7 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
         +--+----------^--+   | (beta   |                          mr_cap      2 x mr_cmp  |
  phase_rst_b, gate_en |      | mult.,  +----------------------------------------+---------+
            |     cmp1, cmp2, |  CTAT)                                          | cmp1, cmp2
-           |     raw_clk,    +-- vbp_l, vbp_c, vbpc, vbp_t                     |
+           |     raw_clk,    +-- vbp, vbpc, vbp_t, ladder top share            |
            |     bias_ok                                                       |
         +--v-----------------------------------------------------------------v-+
         | mr_phase: pulse flops, raw-clock latch, switch drivers, clock gate    |
@@ -21,9 +21,12 @@ moonrise-osc is a 4 MHz relaxation-oscillator hard macro in SKY130 for a microco
                                         CLK, READY
 ```
 
-Inside mr_core, mr_refcomp returns the charge that the reference inputs carry from vh to vl, a
-fixed fraction of Ic, so that VH while running stays within 3 mV of the ladder's own tap
-voltage at every corner (the note "VH while running"). Beside the core, mr_pre holds the
+mr_bias feeds the mirror's IL leg and both Ic legs from one gate line, so that the mismatch of
+the bias itself hardly reaches Ic/IL, and adds at the ladder top two CTAT copies in and two PTAT
+copies out, which make Ic/IL rise against the ladder's drift (the note "Mismatch spread of f(32)
+against the trim range"). Inside mr_core, mr_refcomp returns the charge that the reference
+inputs carry from vh to vl, a fixed fraction of Ic, so that VH while running stays within a few
+mV of the ladder's own tap voltage (the note "VH while running"). Beside the core, mr_pre holds the
 ladder's top at its running level while the phase control is in reset, so that the ladder has
 settled when the oscillator starts (the note "Precharge of the ladder top").
 
