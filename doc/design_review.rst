@@ -285,6 +285,12 @@ Findings of this project
      - spread; ``make review-trim-mc``.
      - spread_dc 0.73 % at slow, 0.68 % at fast; trim_room 4.85 and 4.89 %; ``make
        review-trim-mc`` 31 of 31 met at slow (3.982 to 4.018 MHz) and at fast (3.981 to 4.017 MHz).
+   * - P10
+     - A dip to 0 V that begins while CLK is high passes a CLK and a READY pulse on the return.
+     - margin
+     - No row sets such a dip; README and datasheet narrow the claim.
+     - por_dip (dip begins while CLK is low).
+     - Claim narrowed.
 
 Supply-detect reset
 -------------------

@@ -58,7 +58,7 @@ ff 100 C Liberty.
 | supply (%) | 0.5 | 0.2422 | 0.3755 | 0.1533 | extracted core | met |
 | temp (%) | 2.0 (stretch 1.0) | 0.66 | 0.2782 | 0.8997 | extracted core | met, stretch met |
 | cancel (%) | 1.0 | 0.6255 | 0.6514 | | extracted core | met |
-| wake (us) | 3.0 | 2.1822 | 2.3588 | 2.0335 | extracted core | met |
+| wake (us), at TRIM 32 with EN about 36 ns before a CLKREF rising edge; EN just after an edge waits up to one more CLKREF period, and a slower code lengthens the counted half periods | 3.0 | 2.1822 | 2.3588 | 2.0335 | extracted core | met |
 | recover (us) | 6.0 | 2.7917 | 3.2191 | 2.3924 | extracted core | met |
 | idd_active (uA) | 90 at tt | 70.13 | | | extracted core | met |
 | idd_pd (uA) | 2.0 at fast | | | 1.5142 | extracted core | met |
@@ -67,7 +67,8 @@ ff 100 C Liberty.
 | por_ramp hold (us) | 0.1 to 2.5 | 0.8419 | 2.2429 | 0.2602 | extracted core | met |
 | por_ramp edge (us) | 6.0 | 3.0327 | 4.7091 | 2.384 | extracted core | met |
 | por_dip hold (us) | 0.1 to 2.5 | 0.6174 | 1.3479 | 0.3654 | extracted core | met |
-| por_dip edge (us), no CLK edge before READY | 6.0 | 2.8407 | 3.801 | 2.4078 | extracted core | met |
+| por_dip edge (us) | 6.0 | 2.8407 | 3.801 | 2.4078 | extracted core | met |
+| por_dip early edges (count), CLK rising edges from the dip's start to READY | 0 | 0 | 0 | 0 | extracted core | met when the dip begins while CLK is low; failing when it begins while CLK is high: as VDD returns, CLK and READY each pass a short pulse before mr_por holds por_b low |
 | bias start (us) | 1.0 | 0.1453 | 0.5957 | 0.4509 | schematic | met |
 | seq_bench, seq_checks, seq_reset (count) | 0; at least 50; 0 | 0 failed of 858; 0 unknown | | | RTL and model in Icarus | met |
 | flow rows: route violations; setup and hold slack at slow and fast (ns) | 0; at least 0 | 0; setup 54.86 and 56.39, hold 0.668 and 0.211 | | | routed sequencer, OpenSTA | met |
@@ -87,7 +88,7 @@ their best figure and reason. CI prints that list at the end of every run.
 | EN | input | CMOS, asynchronous | high runs the macro, low is power-down |
 | TRIM[5:0] | input | CMOS, static | frequency code; 32 is the untrimmed code, a higher code is slower |
 | CLKREF | input | 4 MHz, CMOS | time base of the wake-up, the shutdown and the watchdog; it must run whenever VDD is present, in power-down too, or EN is never seen |
-| CLK | output | CMOS | low until READY, never a runt |
+| CLK | output | CMOS | low until READY and never a runt over the supply range, from a power-up and through the 1 us dip to 0.8 V |
 | READY | output | CMOS | high while CLK is valid |
 
 ## Getting started

@@ -1,6 +1,6 @@
 # moonrise-osc datasheet
 
-moonrise-osc is a 4.00 MHz relaxation-oscillator hard macro in SKY130 for a microcontroller, trimmed once at 27 C and specified from 1.62 to 1.98 V and -40 to 125 C. Two MIM capacitors take turns, one per CLK half period. Each charges from ground at 2Ic up to VL, where its comparator fires, its reference moves to VH and its current halves to Ic, and the second firing ends the half period. The overshoot gained during the comparator delay of the first phase is taken back in the second, so the half period is C (VH - VL/2) / Ic and the delay cancels to first order (the delay time cancellation paper, "Reliability Enhancement Methods for Relaxation Oscillator with Delay Time Cancellation", sections 2 to 4). VL and VH are taps of a resistor ladder that carries IL, and Ic = 2 IL, so the period depends on R, C and the mirror ratio. A 6-bit code picks the VH tap. A sequencer in SystemVerilog releases the bias, the phase control and the clock gate in order, counts the comparator pulses in every half period and restarts the macro on a wrong count, a stopped clock or a supply dip, so CLK stays low until READY and never carries a runt.
+moonrise-osc is a 4.00 MHz relaxation-oscillator hard macro in SKY130 for a microcontroller, trimmed once at 27 C and specified from 1.62 to 1.98 V and -40 to 125 C. Two MIM capacitors take turns, one per CLK half period. Each charges from ground at 2Ic up to VL, where its comparator fires, its reference moves to VH and its current halves to Ic, and the second firing ends the half period. The overshoot gained during the comparator delay of the first phase is taken back in the second, so the half period is C (VH - VL/2) / Ic and the delay cancels to first order (the delay time cancellation paper, "Reliability Enhancement Methods for Relaxation Oscillator with Delay Time Cancellation", sections 2 to 4). VL and VH are taps of a resistor ladder that carries IL, and Ic = 2 IL, so the period depends on R, C and the mirror ratio. A 6-bit code picks the VH tap. A sequencer in SystemVerilog releases the bias, the phase control and the clock gate in order, counts the comparator pulses in every half period and restarts the macro on a wrong count, a stopped clock or a supply dip, so CLK stays low until READY and never carries a runt over the supply range, from a power-up and through the 1 us dip to 0.8 V.
 
 The core (ladder, mirror, charge return, switches, capacitors and comparators) is drawn in Magic and simulated from its extraction. The bias, the ladder precharge, the phase control, the supply-detect reset and the pin cells are transistor-level schematics, and the sequencer runs in ngspice through d_cosim.
 
@@ -12,7 +12,7 @@ The core (ladder, mirror, charge return, switches, capacitors and comparators) i
 | EN | input | CMOS, asynchronous | high runs the macro, low is power-down |
 | TRIM[5:0] | input | CMOS, static | frequency code; 32 is the untrimmed code, a higher code is slower |
 | CLKREF | input | 4 MHz, CMOS | time base of the wake-up, the shutdown and the watchdog; it must run whenever VDD is present, in power-down too |
-| CLK | output | CMOS | low until READY, never a runt |
+| CLK | output | CMOS | low until READY and never a runt over the supply range, from a power-up and through the 1 us dip to 0.8 V |
 | READY | output | CMOS | high while CLK is valid |
 
 ## Operating conditions
@@ -36,7 +36,7 @@ The benches drive EN, TRIM and CLKREF through 1 kOhm with 1 ns edges and load CL
 
 - EN high starts the bias. CLKREF times the wake-up: the phase control is released four CLKREF cycles after the bias starts, two clean half periods are counted, and the clock gate opens at a falling edge of the raw clock. READY rises with the gate, so CLK never starts with a short pulse.
 - Every half period must hold exactly two comparator pulses from its own side and none from the other. A wrong count, a stopped clock (2 us without a change of the raw clock divided by 4) or a low bias flag closes the gate, resets the phase control and repeats the wake-up.
-- While VDD is under the supply-detect threshold, and for a short hold after it returns, por_b clears every sequencer flop, so a dip or a power-up with EN tied high starts the sequencer from its off state.
+- While VDD is under the supply-detect threshold, and for a short hold after it returns, por_b clears every sequencer flop, so a dip or a power-up with EN tied high starts the sequencer from its off state. After a dip to 0 V, por_b follows VDD for a short time as it returns, before mr_por holds it low.
 - EN low closes the gate at a falling edge of the raw clock, then drops READY, resets the phase control and stops the bias, about 2.4 us after EN.
 - EN rising again before the shutdown has closed resets the phase control at once and repeats the wake-up from the bias wait (READY 2.0 to 2.5 us after EN's second rise in the sequencer's bench).
 - In power-down CLKREF clocks only the EN synchroniser. A reset from the bias flag or a wrong count drops READY only while the raw clock is low, so READY never falls inside a CLK pulse.
@@ -94,7 +94,7 @@ The rows trim_change_runts and trim_change_resets judge the five mismatch sample
 
 | row | quantity | limit | tt | slow | fast | unit | from | status |
 |---|---|---|---|---|---|---|---|---|
-| wake | EN rising to the first correct CLK rising edge | at most 3.0 | 2.1822 | 2.3588 | 2.0335 | us | extracted core | met |
+| wake | EN rising to the first correct CLK rising edge, at TRIM 32 with EN about 36 ns before a CLKREF rising edge; EN just after an edge waits up to one more CLKREF period, and a slower code lengthens the counted half periods | at most 3.0 | 2.1822 | 2.3588 | 2.0335 | us | extracted core | met |
 | wake_runts | CLK pulses before READY or shorter than 40 % of the period | 0 | 0 | 0 | 0 | count | extracted core | met |
 | recover | VDD back above 90 % after 1 us at 0.8 V, to the first correct edge | at most 6.0 | 2.7917 | 3.2191 | 2.3924 | us | extracted core | met |
 | recover_runts | runts once VDD is back | 0 | 0 | 0 | 0 | count | extracted core | met |
@@ -105,7 +105,7 @@ The rows trim_change_runts and trim_change_resets judge the five mismatch sample
 | por_dip_hold | 1 us dip to 0 V: VDD back above 90 % to the release of por_b | 0.1 to 2.5 | 0.6174 | 1.3479 | 0.3654 | us | extracted core | met |
 | por_dip_edge | the same dip, to the first correct CLK edge | at most 6.0 | 2.8407 | 3.801 | 2.4078 | us | extracted core | met |
 | por_dip_runts | runts after that dip | 0 | 0 | 0 | 0 | count | extracted core | met |
-| por_dip_early | CLK rising edges from the start of that dip to READY | 0 | 0 | 0 | 0 | count | extracted core | met |
+| por_dip_early | CLK rising edges from the start of that dip to READY; met when the dip begins while CLK is low, failing when it begins while CLK is high: as VDD returns, CLK and READY each pass a short pulse before mr_por holds por_b low | 0 | 0 | 0 | 0 | count | extracted core | met |
 | timeout_edge | oscillator stopped past the watchdog's time-out: release to the first correct edge | at most 6.0 | 1.3644 | | | us | extracted core | met |
 | timeout_runts | runts, and CLK rises before the first READY, in that run | 0 | 0 | | | count | extracted core | met |
 | timeout_late | CLK rising edges from READY's fall at the time-out to its next rise | 0 | 0 | | | count | extracted core | met |
