@@ -68,3 +68,19 @@ it moved -321 to -563 before), so the corners come closer together:
 From `signoff sim signoff/moonrise.toml temp --corner tt` and `--corner fast`. Slow was not run;
 with the kit's terms and the bias's share taken from the earlier runs, it should fall from
 +229 to about +20 ppm/K at code 3.
+
+## With the one-line bias
+
+After the bias fed the mirror from one line (the note "Mismatch spread of f(32) against the
+trim range") and x_mid moved to 83170 ohm, `make review-trim-span`'s two runs (osc at 27 C,
+schematic core, the nominal part and five samples) gave:
+
+| end | nominal | samples 1 to 5 | beyond 4.00 MHz, worst |
+|---|---|---|---|
+| code 0 at slow | 4.1483 MHz | 4.2051, 4.2518, 4.1852, 4.1727, 4.1486 | 3.7 % (sample 5) |
+| code 63 at fast | 3.8682 MHz | 3.9029, 3.9451, 3.8889, 3.8848, 3.8684 | 1.4 % (sample 2) |
+
+One end of ten misses the 2 %. The samples move the same way at both ends (sample 2 by +2.5 %
+at slow and +2.0 % at fast), so this is the range's position, not its span: it would take the
+whole range about 0.7 % lower, which was not tried, since it would leave trim_room at slow
+near its limit.
