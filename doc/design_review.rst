@@ -840,11 +840,11 @@ clone of commit d8cfc31 with an empty HOME.
      - Done; the wait for the running shift stays.
    * - M4
      - A circuit fault inside the drawn core is not simulated, since the extraction is.
-     - The fault phase_delay_cell_size sits in mr_phase, a schematic block, and is caught by
-       model_logic from the model bench, which runs the block decks alone (about two minutes
-       of one thread a corner). Model bench with the patch (by hand, tt and slow): 0.6502 ns at
-       tt against 0.5, 0.4227 ns at slow. Two shortening slips are not caught (signoff/pending).
-     - Caught at tt; see the rehearsal's faults check.
+     - Three planted slips in mr_phase, a schematic block, are judged by model_logic from the
+       model bench, which runs the block decks alone. On commit c3ca4c3 the two that shorten
+       side A's first path fail it (0.5654 and 0.7871 ns at worst); the longer delay cell gives
+       0.4262 ns at tt against 0.5.
+     - Two caught; the longer cell is open (signoff/pending).
    * - M5
      - The model's error over the whole code range and across the tree's carries, not only at
        the corners' codes.

@@ -1,4 +1,4 @@
-# mr_refcomp: both six-device sources in one row over the sink's pair, with vh, the diode node and vl between
+# mr_refcomp: both four-device sources in one row over the sink's pair, with vh, the diode node and vl between
 source [file join [file dirname [info script]] draw.tcl]
 
 set p_w 0.86

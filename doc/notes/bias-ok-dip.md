@@ -7,8 +7,8 @@ The lvt multiplier keeps running at 0.8 V, so a replica of its current cannot se
 later replica on vbp_l (W=0.42 L=2) still failed at fast, because at VSG = 0.8 V that narrow
 pfet carries five times more current per micron than the W=4 unit.
 
-The replica is now a copy of the lower pfet of a unit (W=4 L=2 on vbp_l) against two CTAT
-fingers, which is 28 % of a unit at tt. A W=4 L=8 replica was also tried. It loaded ok_sense
+The replica is now a copy of the lower pfet of a unit (W=4 L=2 on vbp_l then; W=8 L=6 on vbp
+since the one-line bias) against two CTAT fingers, which is 28 % of a unit at tt. A W=4 L=8 replica was also tried. It loaded ok_sense
 with its triode channel and took 320 ns to fall at slow. The first inverter uses an lvt pfet
 so that it still switches at 0.8 V. Over the corners, bias_ok trips between 24 % and 31 %
 of the nominal IL and falls 38 ns to 67 ns after the dip starts.

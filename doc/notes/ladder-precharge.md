@@ -8,14 +8,15 @@ ladder at READY"). At slow the first whole period after READY ran 0.68 % fast at
 
 mr_pre (spice/mr_pre.spice, a schematic block like mr_bias) works while phase_rst_b is low:
 
-- a boost leg of four mirror units on vbp_l and vbpc, 2 IL, into the top through an nfet;
+- a boost leg of four mirror units on vbp_l and vbpc, 2 IL, into the top through an nfet
+  (on vbp, with twice the bias block's ladder-top share, since the one-line bias);
 - a shunt of R/2 from the top to VSS, built from the ladder's own mix (4 of its 8
   res_generic_po pieces, 32 segments of w=2.85, 13 narrow units) so that it tracks R.
 
 The top then sits at (3 IL)(R/3) = IL R, the level it keeps once the oscillator runs, and a tap
 that sat behind R_below now sits behind R_below || (R_above + R/2), about half at code 32. Both
 parts leave together at the release. mr_core brings the ladder top out as the port top; the
-macro routes it to mr_pre as ladder_top. In power-down vbp_l is at VDD, so the block draws
+macro routes it to mr_pre as ladder_top. In power-down the mirror line is at VDD, so the block draws
 nothing.
 
 A study with ideal sources on the schematic ladder at slow (IL stepped at 0.1 us, released at

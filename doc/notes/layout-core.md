@@ -16,7 +16,7 @@ The figure is from `make layout`, then
 |---|---|
 | mr_cap | 6 x 4 MIM units, ABBA over BAAB, a ring of dummies with both plates on VSS |
 | mr_mirror | main and cascode rows of 12 columns, D A B L A B B A L B A D, one n-well |
-| mr_refcomp | the two W=0.5 L=11.5 sources in one n-well over the sink's nfet pair, vh, the diode node and vl between them |
+| mr_refcomp | the two sources, four W=0.86 L=6 pfets each, in one n-well over the sink's nfet pair, vh, the diode node and vl between them |
 | mr_switch | one row of nfets, gate lines below it, capacitor, leg and reference lines above |
 | mr_cmp | PMOS row over NMOS row, internal nodes on lines between them |
 | mr_ladder | resistor string in a serpentine row, trim tree in six rows under its taps |
