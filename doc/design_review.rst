@@ -841,10 +841,10 @@ clone of commit d8cfc31 with an empty HOME.
    * - M4
      - A circuit fault inside the drawn core is not simulated, since the extraction is.
      - Three planted slips in mr_phase, a schematic block, are judged by model_logic from the
-       model bench, which runs the block decks alone. On commit c3ca4c3 the two that shorten
-       side A's first path fail it (0.5654 and 0.7871 ns at worst); the longer delay cell gives
-       0.4262 ns at tt against 0.5.
-     - Two caught; the longer cell is open (signoff/pending).
+       model bench, which runs the block decks alone. On commit c3ca4c3 the cells left out fail
+       it (0.5654 ns at fast); the chain bypassed fails it at tt and slow (0.7871 ns) but stops
+       the model at fast; the longer delay cell gives 0.4262 ns at tt against 0.5.
+     - One caught; two open (signoff/pending).
    * - M5
      - The model's error over the whole code range and across the tree's carries, not only at
        the corners' codes.

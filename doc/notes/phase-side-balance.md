@@ -40,9 +40,11 @@ and fast:
 |---|---|---|---|---|
 | phase_delay_cell_size (longer first cell) | 0.4262 | 0.2366 | 0.1918 | no |
 | phase_delay_cells_left_out | 0.4578 | 0.5494 | 0.5654 | at slow and fast |
-| phase_delay_chain_bypassed | 0.6084 | 0.7871 | no value: the model stops on a negative delay | at tt and slow |
+| phase_delay_chain_bypassed | 0.6084 | 0.7871 | no value: tlog1 A is -0.059 ns and the model stops on it | fails at tt and slow |
 
 The longer cell adds 0.21 ns to a gap of 0.216 ns and stays under the 0.5 ns of the
 architecture. The row's bound is not tightened for it, and the sides are not set apart again
 for it; the fault stays planted and open in signoff/pending. The two shortening slips are
-now planted faults of the same row.
+now planted faults of the same row. The faults check of `bash .ci/run` on a clean clone of
+commit 7c93b7b counts the cells left out as caught, but not the chain bypassed: its run at fast
+gives the row no value, an error and not a fail, so that fault is open as well.
