@@ -21,6 +21,11 @@ rhold_r2l xdut.r2l vdd {r_hold}
 rhold_r2h xdut.r2h 0 {r_hold}
 rhold_sh xdut.xcore.xrefcomp_sh3 0 {r_hold}
 rhold_sd xdut.xcore.xrefcomp_sd3 0 {r_hold}
+* Held, the oscillator cannot run, and 2 us after the release the watchdog would reset the
+* macro and restart the bias inside the measuring window; the bias enable and the phase release
+* are held high as well, over the sequencer's output buffers.
+rhold_ben xdut.bias_en vdd {r_hold}
+rhold_prst xdut.phase_rst_b vdd {r_hold}
 
 .control
 save v(xdut.xcore.vh) v(xdut.xcore.vl) v(ready)
