@@ -286,11 +286,18 @@ Findings of this project
      - spread_dc 0.73 % at slow, 0.68 % at fast; trim_room 4.85 and 4.89 %; ``make
        review-trim-mc`` 31 of 31 met at slow (3.982 to 4.018 MHz) and at fast (3.981 to 4.017 MHz).
    * - P10
-     - A dip to 0 V that begins while CLK is high passes a CLK and a READY pulse on the return.
+     - A dip to 0 V with CLK still high as VDD falls can pass CLK and READY pulses on the return.
      - margin
      - No row sets such a dip; README and datasheet narrow the claim.
-     - por_dip (dip begins while CLK is low).
+     - por_dip, run of 7c93b7b: no pulse on the return at any corner.
      - Claim narrowed.
+   * - P11
+     - A CLK pulse high when por_b falls is cut short: 52.7 of 97.8 ns at fast in the dip to
+       0.8 V.
+     - blocks no runt ever
+     - Not mended; claims narrowed (note "CLK pulse cut short as VDD falls into a dip").
+     - recover, run of 7c93b7b.
+     - Open (signoff/pending).
 
 Supply-detect reset
 -------------------
@@ -772,10 +779,10 @@ ffd3f9f (``signoff sim signoff/moonrise.toml supply --corner C``).
      - Cause measured: each reference input carries C (VH - VL) from vh to vl twice a period
        (the note "VH while running", osc deck at tt with the references held idle). mr_refcomp
        returns a fixed fraction of Ic from vl to vh. ``make review-vh-shift`` at commit
-       cac743e, codes 0, 32 and 63, against the held ladder: +1.54 to +1.83 mV at tt, +2.12 to
-       +2.92 at slow, -0.16 to +0.60 at fast, where it was -4.1 to -12.6 mV.
-     - Spread over codes met (0.29, 0.80 and 0.76 mV). The offset of 1.5 to 2.9 mV at tt and
-       slow stays, because C_ref / C moves over the corners while the return follows Ic.
+       5987f78, codes 0, 32 and 63, against the held ladder: +0.45 to +0.84 mV at tt, +1.44 to
+       +1.89 at slow, -1.61 to -0.11 at fast, where it was -4.1 to -12.6 mV without the return.
+     - Spread over codes 0.39, 0.45 and 1.50 mV: over 1 mV at fast, because C_ref / C moves
+       over the corners while the return follows Ic.
    * - 9
      - The supply-detect sweeps and the crossings do not fit in CI.
      - ``make review-por`` and ``make review-crossings``, with one short case of each reset

@@ -227,3 +227,11 @@ por_ramp 21.3, por_dip 32.6, trim 97.6 (36.06, 29.37 and 32.16 at tt, slow and f
 31.4, temp 49.0 and cancel 17.0, in all 356.6 us against the 287 us that a fifth under the 359.3
 us of commit 6e8b1f9 would be. The trim samples differ from the run of e5c3e7b by the codes
 that their calibration picks.
+
+## With the one-line bias and the spread bench
+
+`bash .ci/run` on a clean clone of commit 7c93b7b with an empty HOME, on this machine with its
+eight threads: make test took 2665.68 s of wall time and 16205.65 s user plus 131.33 s system
+CPU (272 CPU-minutes), with the spread bench's 60 DC samples and five planted faults (the faults
+check took 141 s). Its whole-macro microseconds were not counted. It is not comparable with the
+two-core runs above either, and the row ci-time stays open.

@@ -130,7 +130,9 @@ rshunt alone, design failure 6):
 The samples' own room is smaller than the nominal part's: at least 3.37 % at slow (sample 20)
 and 3.30 % at fast (sample 16). Those samples still trimmed to codes 4 and 60.
 
-Cost: idd_active at tt reads 77.39 uA on the schematic (power bench, the fix's tree), where the
-README's table had 70.13 uA on the extracted core before; the added current is the ladder-top
-copies, the multiplier's doubled fingers and the start-up replica. The specification allows
-90 uA at tt.
+Cost: idd_active at tt is 77.393 uA (`bash .ci/run` on a clean clone of commit 7c93b7b,
+extracted core), where the run of commit c1d68ba gave 70.13 uA; the added current is the
+ladder-top copies, the multiplier's doubled fingers and the start-up replica. The specification
+allows 90 uA at tt. In the same run bias_start rose to 0.523, 0.653 and 0.620 us at tt, slow and
+fast (0.145, 0.596 and 0.451 us in the run of c1d68ba), against 1.0 us.
+first_period rose to 0.1471, 0.1474 and 0.1962 % (0.0608, 0.0965 and 0.1315 %), against 0.25 %.

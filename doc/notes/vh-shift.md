@@ -73,8 +73,31 @@ offset of VH that the trim takes up and that the model reads from the running ma
 | ideal 0.104 uA | +0.25 mV at code 32 | | | osc deck at 30d20de with a current source |
 | six W=0.5 L=2 in series, cascode | 0.51 | 0.43 | 1.59 | osc deck at 30d20de with the devices added |
 | one W=0.5 L=11.5 | 0.14 | 1.78 | 1.06 | osc deck with that source in place of the built one (not committed) |
-| six W=0.65 L=2 in series (built) | 0.29 | 0.80 | 0.76 | make review-vh-shift at cac743e |
+| six W=0.65 L=2 in series | 0.29 | 0.80 | 0.76 | make review-vh-shift at cac743e |
+| four W=0.86 L=6 in series on the one bias line (built) | 0.39 | 0.45 | 1.50 | make review-vh-shift at 5987f78 |
 
 A single long device carried about 10 % more at slow than at tt against the mirror's unit, and the
 narrow L=2 stack tracks the unit better, so the built source is the stack. A return that follows
 C_ref f itself (a switched replica of the reference input) was not tried.
+
+## With the one bias line
+
+Since the bias feeds the mirror's legs and mr_refcomp from one line, vbp, the return's sources
+are four W=0.86 L=6 devices in series, 1/21 of the new W=8 L=6 unit. The first `make
+review-vh-shift` on this circuit (commit 7c93b7b) gave the held vh 22 to 45 mV under the
+running one, with vl 5 % low as well. A rerun of the tt, code 32 deck with the nodes saved
+showed why: held, the oscillator cannot run, and the watchdog reset the macro 2 us after the
+release, at about 4.3 us, so the bias restarted inside the 4 to 6 us window (vh 0.335 V at
+4.5 us). The deck now holds the bias enable and the phase release high as well. `make
+review-vh-shift` at commit 5987f78 then gave, running less held:
+
+| corner | code 0 (mV) | code 32 (mV) | code 63 (mV) | spread (mV) |
+|---|---|---|---|---|
+| tt | +0.84 | +0.74 | +0.45 | 0.39 |
+| slow | +1.44 | +1.53 | +1.89 | 0.45 |
+| fast | -0.11 | -0.72 | -1.61 | 1.50 |
+
+At fast the spread over the codes is 1.50 mV, over the 1 mV that the six-device source held;
+the return is a little too large there, as the fit above expects of a fixed fraction of Ic. What
+is left is an offset of VH that the trim takes up and that the model reads from the running
+macro (model_agree).
