@@ -10,5 +10,6 @@ pfet carries five times more current per micron than the W=4 unit.
 The replica is now a copy of the lower pfet of a unit (W=4 L=2 on vbp_l then; W=8 L=6 on vbp
 since the one-line bias) against two CTAT fingers, which is 28 % of a unit at tt. A W=4 L=8 replica was also tried. It loaded ok_sense
 with its triode channel and took 320 ns to fall at slow. The first inverter uses an lvt pfet
-so that it still switches at 0.8 V. Over the corners, bias_ok trips between 24 % and 31 %
-of the nominal IL and falls 38 ns to 67 ns after the dip starts.
+so that it still switches at 0.8 V. With the two bias lines of commit 617855b, bias_ok
+tripped between 24 % and 31 % of the nominal IL over the corners and fell 38 ns to 67 ns after
+the dip started. That sweep was not run again on the one-line bias.

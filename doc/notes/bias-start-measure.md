@@ -8,3 +8,8 @@ once on its own final value.
 
 Fix: a final IL under a quarter of the 5 uA design value now counts as never started and gives
 1e6 us. The same run now misses bias_start, and the unpatched block still gives 0.145 us.
+
+With the one-line bias the unpatched block gives 0.523 us at tt, and the patch, regenerated
+against the new lines, still gives 1e6 us at tt, slow and fast (faults check of `bash .ci/run`
+on a clean clone of commit dbaa920). When it was first regenerated its opening lines, which say
+that it is a deliberate test bug, were lost, and the sign-off refused the patch; they are back.

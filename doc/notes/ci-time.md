@@ -232,6 +232,29 @@ that their calibration picks.
 
 `bash .ci/run` on a clean clone of commit 7c93b7b with an empty HOME, on this machine with its
 eight threads: make test took 2665.68 s of wall time and 16205.65 s user plus 131.33 s system
-CPU (272 CPU-minutes), with the spread bench's 60 DC samples and five planted faults (the faults
-check took 141 s). Its whole-macro microseconds were not counted. It is not comparable with the
-two-core runs above either, and the row ci-time stays open.
+CPU (272 CPU-minutes); the same on commit dbaa920, which simulates the same circuits, took
+2479.74 s and 15606.17 s user plus 140.39 s system (262 CPU-minutes). Beside the macro
+transients they run the spread bench's 60 DC samples and five planted faults (the faults check
+took 141 and 187 s; its runs are block decks and the Icarus bench, no macro transient). Neither
+is comparable with the two-core runs above, and the row ci-time stays open. The microseconds,
+counted as above from the folders of the run of dbaa920:
+
+| bench | corners | c1d68ba | now, each corner | now |
+|---|---|---|---|---|
+| osc | tt, slow, fast | 24.2 | 7.87, 9.56, 6.47 | 23.9 |
+| core (core.toml) | tt | 8.0 | 7.85 | 7.9 |
+| wake | tt, slow, fast | 19.5 | 6.5 | 19.5 |
+| recover | tt, slow, fast | 27.0 | 9.0 | 27.0 |
+| power | tt, fast | 21.0 | 10.5 | 21.0 |
+| timeout | tt | 8.0 | 8.0 | 8.0 |
+| por_ramp | tt, slow, fast | 21.3 | 7.1 | 21.3 |
+| por_dip | tt, slow, fast | 32.6 | 10.86, 10.82, 10.90 | 32.6 |
+| trim, nominal and 5 samples | tt, slow, fast | 97.6 | 35.70, 33.38, 32.46 | 101.5 |
+| supply | tt, slow, fast | 31.4 | 11.11, 10.08, 10.79 | 32.0 |
+| temp, 4 temperatures | tt, slow, fast | 49.0 | 18.03, 16.72, 15.24 | 50.0 |
+| cancel, 2 runs | tt, slow | 17.0 | 9.15, 8.37 | 17.5 |
+| total | | 356.6 | | 362.2 |
+
+Most of the 5.6 us more is in the trim runs at slow (29.37 to 33.38 us), where four of the
+five samples now calibrate to a code other than the model's first pick and wait for the ladder
+after the TRIM change. The total stays about 75 us over the 287 us wanted.
